@@ -1,0 +1,7 @@
+bias block bench
+Vdd vdd 0 {vdd}
+.control
+op
+echo "placeholder = 1"
+.endc
+.end

@@ -1,0 +1,7 @@
+input block bench
+Vdd vdd 0 {vdd}
+.control
+op
+echo "placeholder = 1"
+.endc
+.end

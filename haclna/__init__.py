@@ -1,0 +1,1 @@
+"""Design and measurement code of the haclna low-noise amplifier."""
