@@ -72,3 +72,62 @@ def read_rows(text, tag, width, rows):
     if len(found) != rows:
         raise SimulatorOutputError(f"{tag}: {len(found)} rows, {rows} expected")
     return found
+
+
+def read_wrdata(path, count, rows=None):
+    """Read count vectors from a wrdata file written without wr_vecnames.
+
+    This is ngspice's default form, also without wr_singlescale. Each vector
+    takes a scale column followed by its value (real vectors) or by its real
+    and imaginary parts (complex vectors), so a line holds 2 * count or
+    3 * count numbers. Every vector must be of one kind and share the scale.
+    Returns the scale and an array of shape (count, rows), complex for
+    complex vectors.
+    """
+    path = Path(path)
+    if count < 1:
+        raise ValueError("count must be at least 1")
+    if not path.is_file():
+        raise SimulatorOutputError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise SimulatorOutputError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise SimulatorOutputError(f"{path}: last line is cut off")
+
+    # Tell real from complex by the width of the first line
+    lines = [line for line in text.splitlines() if line.strip()]
+    width = len(lines[0].split())
+    if width == 2 * count:
+        step = 2
+    elif width == 3 * count:
+        step = 3
+    else:
+        raise SimulatorOutputError(f"{path}:1: {width} fields, {2 * count} or {3 * count} expected for {count} vectors")
+
+    # Parse every line
+    data = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != width:
+            raise SimulatorOutputError(f"{path}:{number}: {len(fields)} fields, {width} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise SimulatorOutputError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SimulatorOutputError(f"{path}:{number}: a value is not finite")
+        if any(values[column] != values[0] for column in range(0, width, step)):
+            raise SimulatorOutputError(f"{path}:{number}: the vectors disagree on the scale")
+        data.append(values)
+    if rows is not None and len(data) != rows:
+        raise SimulatorOutputError(f"{path}: {len(data)} rows, {rows} expected")
+
+    # Split into scale and vectors
+    array = np.array(data)
+    scale = array[:, 0]
+    if step == 2:
+        vectors = array[:, 1::2].T
+    else:
+        vectors = (array[:, 1::3] + 1j * array[:, 2::3]).T
+    return scale, vectors

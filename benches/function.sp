@@ -1,0 +1,25 @@
+haclna whole-circuit transient with range changes
+.include $ROOT/spice/haclna_core.spice
+.include $ROOT/spice/haclna.spice
+.param f0=5.7e9 tone=6.325e-3
+
+* supply ramp, tone bursts, mixer load and range control
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rrail sup vdd 1
+Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.08u && time < 3.1u) || (time > 3.18u && time < 3.2u) || (time > 3.29u && time < 3.31u) ? 1 : 0)
+Rs src rfin 50
+Xdut rfin rfout low_range vdd 0 haclna
+Cmix rfout 0 200f
+Rmix rfout 0 1k
+Vrange range 0 pulse(0 {vdd} 3.1u 100p 100p 100n 1)
+Rrange range low_range 1k
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(src) v(rfout)
+tran 1n 3.31u 0 1n
+wrdata tone.txt v(src) v(rfout)
+.endc
+.end

@@ -1,0 +1,24 @@
+haclna supply power after start-up, both ranges
+.include $ROOT/spice/haclna_core.spice
+.include $ROOT/spice/haclna.spice
+
+* supply ramp, quiet source, mixer load and range control
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rrail sup vdd 1
+Rs rfin 0 50
+Xdut rfin rfout low_range vdd 0 haclna
+Cmix rfout 0 200f
+Rmix rfout 0 1k
+Vrange range 0 pulse(0 {vdd} 3.2u 100p 100p 1 2)
+Rrange range low_range 1k
+
+.control
+set num_threads=1
+tran 1n 3.6u 0 5n
+let pwr = -1000*v(sup)*i(vsup)
+meas tran power_high avg pwr from=3.0u to=3.2u
+meas tran power_low avg pwr from=3.4u to=3.6u
+echo "power_mw = $&power_high"
+echo "power_mw = $&power_low"
+.endc
+.end

@@ -1,0 +1,25 @@
+haclna bias start-up from a slow supply ramp
+.include $ROOT/spice/haclna_core.spice
+.include $ROOT/spice/haclna.spice
+
+* supply ramp over 10 us, quiet source, mixer load, high range
+Vsup sup 0 pwl(0 0 10u {vdd})
+Rrail sup vdd 1
+Rs rfin 0 50
+Xdut rfin rfout low_range vdd 0 haclna
+Cmix rfout 0 200f
+Rmix rfout 0 1k
+Vrange range 0 dc 0
+Rrange range low_range 1k
+
+.control
+set num_threads=1
+tran 5n 12u 0 20n
+let idd = -1000*i(vsup)
+meas tran idd_ma avg idd from=11.5u to=12u
+meas tran vb1_end avg v(xdut.xcore.vb1) from=11.5u to=12u
+meas tran vb1_early avg v(xdut.xcore.vb1) from=11.9u to=12u
+echo "idd_ma = $&idd_ma"
+echo "vb1 = $&vb1_end"
+.endc
+.end

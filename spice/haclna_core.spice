@@ -1,0 +1,30 @@
+* haclna core
+.subckt haclna_core g1 s1 d1 s2 d2 d3 vdd1 vdd2 rfout low_range vdd vss
+
+* amplifier blocks
+Xinput g1 s1 d1 s2 d2 vb1 vb2 vdd1 vss lna_input
+Xgain d2 d3 rfout mb_gate vb3 vdd2 vss lna_gain
+Xbias vb1 vb2 vb3 vdd vss lna_bias
+Xrange low_range mb_gate vdd2 vss lna_range
+
+* stage rails, kept apart so that the tanks close no loop through the supply
+XRf1 vdd vdd1 vss rppd w=20u l=0.5u b=0
+XRf2 vdd vdd2 vss rppd w=20u l=0.5u b=0
+XCdec1a vdd1 vss cap_cmim w=58u l=58u
+XCdec1b vdd1 vss cap_cmim w=58u l=58u
+XCdec1c vdd1 vss cap_cmim w=58u l=58u
+XCdec1d vdd1 vss cap_cmim w=58u l=58u
+XCdec2a vdd2 vss cap_cmim w=58u l=58u
+XCdec2b vdd2 vss cap_cmim w=58u l=58u
+XCdec2c vdd2 vss cap_cmim w=58u l=58u
+XCdec2d vdd2 vss cap_cmim w=58u l=58u
+
+* estimated wire loads, until the core is drawn and extracted
+XCw_g1 g1 vss cparasitic c=20f
+XCw_d1 d1 vss cparasitic c=15f
+XCw_s2 s2 vss cparasitic c=15f
+XCw_d2 d2 vss cparasitic c=15f
+XCw_d3 d3 vss cparasitic c=20f
+XCw_out rfout vss cparasitic c=10f
+XCw_mb mb_gate vss cparasitic c=5f
+.ends haclna_core
