@@ -2,10 +2,10 @@
 .subckt lna_gain d2 d3 rfout mb_gate vb3 vdd2 vss
 
 * interstage coupling and M3 gate bias
-* 1.35 pF, passes about a quarter of the d2 swing to the gate against Ct and M3
+* 1.35 pF, passes about 0.4 of the d2 swing to the gate against Ct and M3
 XCc2 d2 gate cap_cmim w=30u l=30u
-* 3.0 pF, brings the gate to about 3.7 pF, which sets +10 dB from a Q 10 coil without a resistor at d2
-XCt gate vss cap_cmim w=45u l=45u
+* 1.35 pF, brings the gate to about 1.8 pF, which sets +10 to +12 dB from a Q 10 coil without a resistor at d2
+XCt gate vss cap_cmim w=30u l=30u
 * 6.2 kOhm, at least 5 kOhm at every corner so its noise stays off the gate
 XRb3 vb3 gate vss rppd w=0.5u l=12u b=0
 
