@@ -3,7 +3,7 @@
 
 * finger counts, retuned with the RF devices
 .param m1_replica_fingers=2 m2_replica_fingers=2 m3_replica_fingers=2
-.param m1_mirror_fingers=36 m2_mirror_fingers=24 m3_mirror_fingers=33
+.param m1_mirror_fingers=41 m2_mirror_fingers=24 m3_mirror_fingers=28
 .param core_fingers=7
 
 * constant-gm pair
@@ -26,16 +26,16 @@ XMS2 start nbias vss vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ short and narrow, so
 XMS3 start nbias vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ 0.12 uA at tt, 0.3 % of the core current
 
 * M1 replica
-XMP3 vb1 pbias vdd vdd sg13_lv_pmos w={m1_mirror_fingers*10u} l=2u ng={m1_mirror_fingers} $ 100 uA
-XMR1 vb1 vb1 vss vss sg13_lv_nmos w={m1_replica_fingers*5u} l=0.15u ng={m1_replica_fingers} $ 50 uA a finger at VGS = VDS = 0.50 V, M1 takes 72 uA a finger at 1.15 V
+XMP3 vb1 pbias vdd vdd sg13_lv_pmos w={m1_mirror_fingers*10u} l=2u ng={m1_mirror_fingers} $ 41 fingers, about 115 uA
+XMR1 vb1 vb1 vss vss sg13_lv_nmos w={m1_replica_fingers*5u} l=0.15u ng={m1_replica_fingers} $ 57 uA a finger at VGS = VDS, M1 takes 72 uA a finger at 1.15 V
 
 * M2 replica
-XMP4 vb2 pbias vdd vdd sg13_lv_pmos w={m2_mirror_fingers*10u} l=2u ng={m2_mirror_fingers} $ 84 uA
-XMR2 vb2 vb2 replica_source vss sg13_lv_nmos w={m2_replica_fingers*5u} l=0.15u ng={m2_replica_fingers} $ 42 uA a finger at 0.49 V, M2 takes 62 uA a finger at 1.1 V
-XRSOURCE replica_source vss vss rppd w=2u l=1.1u b=0 $ 177 Ohm, 14.8 mV like Ldown at 2 mA
+XMP4 vb2 pbias vdd vdd sg13_lv_pmos w={m2_mirror_fingers*10u} l=2u ng={m2_mirror_fingers} $ 24 fingers, about 67 uA
+XMR2 vb2 vb2 replica_source vss sg13_lv_nmos w={m2_replica_fingers*5u} l=0.15u ng={m2_replica_fingers} $ 33 uA a finger at VGS = VDS, M2 (200 um) takes 49 uA a finger at 1.1 V
+XRSOURCE replica_source vss vss rppd w=2u l=2.1u b=0 $ 300 Ohm, 20 mV like Ldown (2.9 nH, 10 Ohm) at 2 mA
 
 * M3 replica
-XMP5 vb3 pbias vdd vdd sg13_lv_pmos w={m3_mirror_fingers*10u} l=2u ng={m3_mirror_fingers} $ 142 uA
-XMR3 vb3 vb3 vss vss sg13_lv_nmos w={m3_replica_fingers*4u} l=0.15u ng={m3_replica_fingers} $ 71 uA a finger at 0.53 V, M3 takes 62 uA a finger at 0.35 V
+XMP5 vb3 pbias vdd vdd sg13_lv_pmos w={m3_mirror_fingers*10u} l=2u ng={m3_mirror_fingers} $ 28 fingers, about 78 uA
+XMR3 vb3 vb3 vss vss sg13_lv_nmos w={m3_replica_fingers*4u} l=0.15u ng={m3_replica_fingers} $ 4 um fingers like M3, 39 uA a finger at VGS = VDS, M3 takes 41 uA a finger at x
 
 .ends lna_bias

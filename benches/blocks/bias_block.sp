@@ -13,14 +13,14 @@ XM1 d1 g1 0 0 sg13_lv_nmos w=240u l=0.15u ng=48
 Vd1 d1 0 PWL(0 0 10u {vd1})
 
 * M2 copy over the Ldown drop, gate bypassed at the device
-XM2 d2 vb2 s2 0 sg13_lv_nmos w=160u l=0.15u ng=32
+XM2 d2 vb2 s2 0 sg13_lv_nmos w=200u l=0.15u ng=40
 XC2 vb2 0 cap_cmim w=36u l=36u
-Rldown s2 0 7
+Rldown s2 0 10
 Vd2 d2 0 PWL(0 0 10u {vd2})
 
 * M3 copy behind its gate resistor
 XRB3 vb3 g3 0 rppd w=0.5u l=9.5u b=0
-XM3 d3 g3 0 0 sg13_lv_nmos w=240u l=0.15u ng=48
+XM3 d3 g3 0 0 sg13_lv_nmos w=300u l=0.15u ng=75
 Vd3 d3 0 PWL(0 0 10u {vd3})
 
 .control
