@@ -15,7 +15,7 @@ build/gmid/nmos.csv: haclna/gmid.py haclna/kit.py
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: all
 	signoff run signoff/haclna.toml
 
 clean:

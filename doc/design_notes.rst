@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a design failure met while the circuit was built, with its
-cause and the fix that is now in the cells. Figures come from schematic runs
-of the block benches in ``benches/blocks`` unless an entry says otherwise.
+cause and the fix that is now in the cells. Figures come from schematic runs,
+of the block benches in ``benches/blocks`` or of the whole circuit's benches,
+as each entry says.
 
 Bias generator
 --------------
@@ -44,3 +45,59 @@ Start-up pull-up drew too much when fast and cold
 M2 replica source drop too large
    The first source resistor of the M2 replica (229 Ohm) dropped 17.9 mV
    against the 14 mV of Ldown. It is now 177 Ohm (14.8 mV).
+
+Gain stage
+----------
+
+Too much gain ahead of M3
+   In the gain block bench, with the d2 tank damped by its coil alone (Rp
+   about ten times the coil's reactance), the gain to M3's gate was 20 to
+   21 dB against about +10 dB wanted. The fix is a capacitive tap: Cc2 from
+   d2 into M3's gate and Ct from the gate to vss, with no resistor at d2.
+
+Step too small at ss_m40C_0v9 with a 360 um M3
+   The step was 4.6 to 5.2 dB in the gain block bench. M3's Miller
+   capacitance changes with the swing at x from one range to the other and
+   retunes the high-Q d2 tank, and the capacitance at x costs another 0.2 dB.
+   The tap's capacitance now dilutes the Miller change, M3 is 300 um wide, and
+   Rl (390 Ohm) sets the loaded Q of d3 to about 2.3.
+
+Wider steering pair cut the step
+   Ma and Mb at 300 um added enough capacitance at x to bring the step down to
+   5.15 to 5.35 dB. They stay at 240 um, between step and headroom.
+
+Gain block bench errors
+   A control vector named ``scale`` clashed with the plot's scale vector, so
+   the vb3 search ran to its limit and put M3 in triode. A ``{param}`` cannot
+   be read inside ``.control`` either. The vector is renamed and the target
+   is a control vector. The d3 centre read from v(d3)/v(x) was 6.0 GHz; a
+   probe current into d3 shows the true 5.71 GHz.
+
+Whole circuit
+-------------
+
+Noise figure and match missed at the slow corners
+   The first whole-circuit run met every row but two: the noise figure was
+   5.25 dB at ss_125C_0v9 and S11 was -7.9 dB at ss_m40C_0v9. The d2 tank
+   then took about 90 % of its capacitance from MIM and had a loaded Q of 9,
+   so the wcs capacitors pulled its centre to 5.48 GHz and the gain to M3's
+   gate fell to 4 dB at the upper band edge, where M3's noise then dominated.
+   Ct went from 3.0 to 1.35 pF, which raises the gain to M3's gate to about
+   +11 dB, and L2 from 0.73 to 0.86 nH, which centres the tank for the slow
+   corners. The input was matched again with Lg 2.0 nH and Ls 0.5 nH. The
+   worst noise figure is now 3.47 dB and the worst S11 -14.5 dB, and P1dB
+   stays at -17.2 dBm or better.
+
+   The d2 tank still breaks two budgets of the plan: its loaded Q is about 9
+   (plan: at most 5) and most of its capacitance is MIM (plan: at most 40 %).
+   Without a resistor at d2 only the coil damps it. Its detuning over the cap
+   corners is covered by every row at every corner, not by those budgets.
+
+Replica currents off after the RF devices were resized
+   With M2 at 200 um and M3 at 300 um in 4 um fingers, the power bench read
+   3.14, 1.85 and 3.53 mA in M1, M2 and M3 against 3.5, 2.0 and 3.0 mA. The
+   M3 replica had kept 5 um fingers, and the M2 replica's source resistor
+   copied the drop of a 2 nH Ldown instead of the 2.9 nH one. The M3 replica
+   now has 4 um fingers like M3, the M2 replica sits on 300 Ohm (20 mV at
+   its current), and the mirrors have 41, 24 and 28 fingers. The power bench
+   reads 3.46, 2.03 and 3.07 mA.

@@ -2,7 +2,7 @@ Input stage block bench
 Vdd vdd1 0 {vdd}
 Vb1 vb1 0 {vb1}
 Vb2 vb2 0 {vb2}
-.param vb1=0.52 vb2=0.50 lg=2.6n ls=0.35n ld=5n ldown=2.9n
+.param vb1=0.51 vb2=0.50 lg=2.0n ls=0.5n ld=5n ldown=2.9n
 
 * source and stage
 Vs src 0 dc 0 ac 1
@@ -21,23 +21,26 @@ Rd2 d2x d2 1m
 .control
 set num_threads=1
 op
-echo "i_m1_ma = $&@n.xdut.xm1.nsg13_lv_nmos[ids]"
-echo "i_m2_ma = $&@n.xdut.xm2.nsg13_lv_nmos[ids]"
-echo "gm_m1_ms = $&@n.xdut.xm1.nsg13_lv_nmos[gm]"
-echo "gm_m2_ms = $&@n.xdut.xm2.nsg13_lv_nmos[gm]"
+let i1 = 1000*@n.xdut.xm1.nsg13_lv_nmos[ids]
+let i2 = 1000*@n.xdut.xm2.nsg13_lv_nmos[ids]
+let gm1 = 1000*@n.xdut.xm1.nsg13_lv_nmos[gm]
+let gm2 = 1000*@n.xdut.xm2.nsg13_lv_nmos[gm]
+echo "i_m1_ma = $&i1"
+echo "i_m2_ma = $&i2"
+echo "gm_m1_ms = $&gm1"
+echo "gm_m2_ms = $&gm2"
 ac lin 21 5.6e9 5.8e9
 let s11 = 2*v(rfin) - 1
 let s11_db = db(s11)
-let gm_eff_ms = 1000*mag(i(vd2))/mag(v(rfin)+0.0*v(rfin))
 let gmv = 1000*mag(i(vd2))/0.5
 meas ac s11_max max s11_db
 meas ac s11_min min s11_db
-meas ac gm_eff_min min gmv
-meas ac gm_eff_max max gmv
+meas ac gm_vin_min min gmv
+meas ac gm_vin_max max gmv
 echo "s11_max_db = $&s11_max"
 echo "s11_min_db = $&s11_min"
-echo "gm_vin_min_ms = $&gm_eff_min"
-echo "gm_vin_max_ms = $&gm_eff_max"
+echo "gm_vin_min_ms = $&gm_vin_min"
+echo "gm_vin_max_ms = $&gm_vin_max"
 noise v(sense) Vs lin 3 5.6e9 5.8e9 1
 setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
