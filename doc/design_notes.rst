@@ -42,9 +42,19 @@ Start-up pull-up drew too much when fast and cold
    A 10 um long pull-up drew 1.1 to 1.7 % of the core current at
    ff_m40C_1v32. At L = 20 um it draws 0.78 %.
 
-M2 replica source drop too large
+M2 replica source drop wrong
    The first source resistor of the M2 replica (229 Ohm) dropped 17.9 mV
-   against the 14 mV of Ldown. It is now 177 Ohm (14.8 mV).
+   against the 14 mV of a 2 nH Ldown. Once Ldown became 2.9 nH the resistor
+   went to 300 Ohm, as the last entry of this page describes.
+
+Bias core out of saturation at the hot 0.9 V crossings
+   The bias block bench, run once at the crossing corners, showed MN2 of the
+   pair 0.8 mV into triode at ff_125C_0v9, and the start-up pull-up drawing
+   1.04 % of the core current at ff_m40C_1v32_rwcs. MC2 is now 250 um wide
+   instead of 200 um, which splits the hot 0.9 V headroom between MN2 and MC2
+   (least margin 2.1 mV at ff_125C_0v9 and 4.3 mV at ss_125C_0v9_rbcs), and
+   the pull-up is 40 um long instead of 20 um (at most 0.51 %). The headroom
+   of the core at 125 C and 0.9 V stays thin.
 
 Gain stage
 ----------
@@ -85,7 +95,7 @@ Noise figure and match missed at the slow corners
    Ct went from 3.0 to 1.35 pF, which raises the gain to M3's gate to about
    +11 dB, and L2 from 0.73 to 0.86 nH, which centres the tank for the slow
    corners. The input was matched again with Lg 2.0 nH and Ls 0.5 nH. The
-   worst noise figure is now 3.47 dB and the worst S11 -14.5 dB, and P1dB
+   worst noise figure is now 3.44 dB and the worst S11 -14.6 dB, and P1dB
    stays at -17.2 dBm or better.
 
    The d2 tank still breaks two budgets of the plan: its loaded Q is about 9
@@ -100,4 +110,4 @@ Replica currents off after the RF devices were resized
    copied the drop of a 2 nH Ldown instead of the 2.9 nH one. The M3 replica
    now has 4 um fingers like M3, the M2 replica sits on 300 Ohm (20 mV at
    its current), and the mirrors have 41, 24 and 28 fingers. The power bench
-   reads 3.46, 2.03 and 3.07 mA.
+   reads 3.49, 2.05 and 3.10 mA.

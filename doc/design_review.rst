@@ -28,9 +28,9 @@ ss_m40C_1v32).
      - high
      - 4.5 pF of MIM (XCmb) from mb_gate to vss at Mb, with small inverters.
      - ac bench, rows gain_step and gain_step_mismatch. The step is 5.01 to
-       6.33 dB over every corner, and 5.29 to 6.18 dB over the 30 mismatch
-       samples at tt_27C_1v2. Without XCmb the ac bench gives 3.44 to 3.98 dB
-       at the four locked corners (one run outside CI). The planted fault
+       6.33 dB over every corner, and 5.30 to 6.19 dB over the 30 mismatch
+       samples at tt_27C_1v2. Without XCmb the ac bench gives 3.43 to 4.07 dB
+       over the same corners (one run outside CI). The planted fault
        no_mb_gate_bypass removes XCmb and must fail gain_step.
    * - 2
      - High range at tt_27C_1v2 and ss_125C_0v9. With too little gain ahead
@@ -40,9 +40,9 @@ ss_m40C_1v32).
      - No resistor at d2. The d2 tank and the capacitive tap of Cc2 and Ct
        put +9 to +12 dB ahead of M3.
      - noise bench, rows nf and nf_typical, with g3_db from the ac bench.
-       The noise figure is 2.45 dB at tt_27C_1v2 (g3_db 11.5) and 3.42 dB at
-       ss_125C_0v9 (g3_db 11.1). The worst is 3.47 dB at ff_125C_0v9
-       (g3_db 8.8).
+       The noise figure is 2.44 dB at tt_27C_1v2 (g3_db 11.5) and 3.39 dB at
+       ss_125C_0v9 (g3_db 11.1). The worst is 3.44 dB at ff_125C_0v9
+       (g3_db 8.9).
    * - 3
      - Both ss corners at 0.9 V. Node x sits at 0.19 to 0.28 V, and constant
        gm scales M3's overdrive by 0.65 and 1.4, so M3 can leave saturation
@@ -50,10 +50,10 @@ ss_m40C_1v32).
      - high
      - M3 (300 um, 0.15 um) sized from the gm/ID tables at both slow corners
        first, with x at least 50 mV above its VDSsat.
-     - ac bench prints vx, vdsat_m3 and x_margin. The margin is 151 mV at
-       ss_m40C_0v9, 129 mV at ss_125C_0v9 and 408 mV at tt_27C_1v2. The
-       p1db row is met at both -40 C corners (-12.7 dBm at ss_m40C_0v9,
-       -16.4 dBm at ff_m40C_1v32) and everywhere else, worst -17.2 dBm.
+     - ac bench prints vx, vdsat_m3 and x_margin. The margin is 150 mV at
+       ss_m40C_0v9, 127 mV at ss_125C_0v9 and 407 mV at tt_27C_1v2. The
+       p1db row is met at both -40 C corners (-12.9 dBm at ss_m40C_0v9,
+       -16.5 dBm at ff_m40C_1v32) and everywhere else, worst -17.2 dBm.
    * - 4
      - tt_27C_1v2. Diode replicas at VDS = VGS copy 30 to 50 % too much
        current into M1 and M2, and the supply power reaches 13 to 16 mW.
@@ -62,16 +62,16 @@ ss_m40C_1v32).
        own VDS and source drop. The M2 replica sits on 300 Ohm of rppd that
        copies the 20 mV drop of Ldown.
      - power bench, row power, prints each RF device's current. At
-       tt_27C_1v2 M1 draws 3.46 mA (budget 3.5), M2 2.03 mA (2.0) and M3
-       3.07 mA (3.0). The supply power is 10.6 mW in the high range and
-       10.7 mW in the low range.
+       tt_27C_1v2 M1 draws 3.49 mA (budget 3.5), M2 2.05 mA (2.0) and M3
+       3.10 mA (3.0). The supply power is 10.7 mW in the high range and
+       10.9 mW in the low range.
    * - 5
      - tt_27C_1v2 at a detuned band edge. The two current divisions between
        M1 and M2 pass 0.64 to 0.69 of M1's current, not 0.8.
      - medium
      - Ldown of 2.9 nH keeps its tank ten times above 1/gm2 (40 Ohm), and
        Ccoup is 2.4 pF (12 Ohm).
-     - ac bench, row gain, worst 22.4 dB at ss_m40C_0v9. The transfer from
+     - ac bench, row gain, worst 22.5 dB at ss_m40C_0v9. The transfer from
        M1 to M2 is not printed yet, because ngspice gives no AC current of a
        PSP device. The input block bench prints the transconductance from
        the input to M2's drain instead (51 to 53 mS at tt_27C_1v2).
@@ -82,7 +82,7 @@ ss_m40C_1v32).
      - Separate rails vdd1 and vdd2, each fed through rppd (Rf1, Rf2) and
        held by 20 pF of MIM.
      - ac bench (gain_step) and stability bench, both with the 1 Ohm rail.
-       Rollett k is at least 130 from 1 to 20 GHz in both ranges. The loop
+       Rollett k is at least 128 from 1 to 20 GHz in both ranges. The loop
        gain through the supply is not printed.
    * - 7
      - Every corner. No row saw a range change, so a slow mb_gate would pass.
@@ -90,7 +90,7 @@ ss_m40C_1v32).
      - The function bench runs tones in the high, low and high range, and
        takes gain_high_db 100 ns after the second toggle.
      - function bench, rows function_typical and function. The last tone
-       gives 27.6 dB at tt_27C_1v2 and at least 22.9 dB everywhere, within
+       gives 27.8 dB at tt_27C_1v2 and at least 23.0 dB everywhere, within
        0.01 dB of the first high-range tone.
    * - 8
      - ss_125C_0v9. Mirror PMOS of 10 um length settle too slowly for a tone
@@ -116,5 +116,5 @@ ss_m40C_1v32).
      - medium
      - The configuration holds every row at the corner ss_125C_0v9_rbcs as
        well. M3 needed no resizing.
-     - ac and p1db rows at ss_125C_0v9_rbcs. The x margin is 99 mV, P1dB
-       -16.4 dBm, gain 24.3 dB and the step 5.21 to 5.39 dB.
+     - ac and p1db rows at ss_125C_0v9_rbcs. The x margin is 97 mV, P1dB
+       -16.5 dBm, gain 24.4 dB and the step 5.22 to 5.40 dB.

@@ -14,7 +14,7 @@ XRCORE core_source vss vss rppd w=1u l=12u b=0 $ 3.1 kOhm, gm of MN1 = 1.04/R
 * Both cascodes take the pair's gate, so the pair's drains stay put when vdd moves.
 * The 3 um devices have the lower threshold, which leaves the 0.15 um pair saturated beneath them.
 XMC1 nbias nbias pair_drain1 vss sg13_lv_nmos w=80u l=3u ng=16 $ gm/ID 20, holds MN1 at VDS 0.2 V
-XMC2 pbias nbias pair_drain2 vss sg13_lv_nmos w=200u l=3u ng=40 $ 2.5 x MC1, 42 mV over VDSsat at ss_125C_0v9
+XMC2 pbias nbias pair_drain2 vss sg13_lv_nmos w=250u l=3u ng=50 $ 3.1 x MC1, splits the hot 0.9 V headroom between MN2 and itself
 
 * Keep PMOS fingers at 10 um or less. Fingers of 30 um raise the threshold by 80 mV and the core runs out of headroom at 0.9 V.
 XMP1 nbias pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ gm/ID 14 at 19.5 uA, VSG 0.44 V at ss_125C_0v9
@@ -23,7 +23,7 @@ XMP2 pbias pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers
 * start-up
 XMS1 pbias start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls pbias low while the core is off
 XMS2 start nbias vss vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ short and narrow, so it releases the start-up only above the pair's threshold
-XMS3 start nbias vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ 0.12 uA at tt, 0.3 % of the core current
+XMS3 start nbias vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ 0.06 uA at tt, under 1 % of the core current at every corner
 
 * M1 replica
 XMP3 vb1 pbias vdd vdd sg13_lv_pmos w={m1_mirror_fingers*10u} l=2u ng={m1_mirror_fingers} $ 41 fingers, about 115 uA

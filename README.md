@@ -32,19 +32,19 @@ Every figure below is from the schematic, simulated by `signoff run signoff/hacl
 
 | Row | Limit | tt_27C_1v2 | Worst | Where |
 |---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 26.7 | 22.4 | ss_m40C_0v9 |
-| Gain step (dB) | 4.5 to 7.5 | 5.56 to 5.99 | 5.01 | ss_m40C_0v9 |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 5.29 to 6.18 | 5.29 | tt_27C_1v2, sample 12 |
-| Noise figure, high range (dB) | at most 5.0 | 2.45 | 3.47 | ff_125C_0v9 |
-| S11, both ranges (dB) | at most -8 | -18.0 | -14.5 | ss_m40C_0v9 |
-| Input P1dB, low range (dBm) | at least -22 | -16.5 | -17.2 | ff_m40C_1v32_rwcs |
-| Supply power (mW) | at most 14 | 10.7 | 10.7 | tt_27C_1v2 (its only corner) |
-| Rollett k, 1 to 20 GHz | above 1 | 206 | 130 | ff_125C_0v9 |
-| Supply current after start-up (mA) | at least 2 | 8.85 | 4.99 | ss_m40C_0v9 |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.6 | 22.9 | ss_m40C_0v9 |
+| Gain, high range (dB) | at least 10 | 26.8 | 22.5 | ss_m40C_0v9 |
+| Gain step (dB) | 4.5 to 7.5 | 5.57 to 6.01 | 5.01 | ss_m40C_0v9 |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 5.30 to 6.19 | 5.30 | tt_27C_1v2, sample 12 |
+| Noise figure, high range (dB) | at most 5.0 | 2.44 | 3.44 | ff_125C_0v9 |
+| S11, both ranges (dB) | at most -8 | -18.1 | -14.6 | ss_m40C_0v9 |
+| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.2 | ff_m40C_1v32_rwcs |
+| Supply power, both ranges (mW) | at most 14 | 10.7 to 10.9 | 10.9 | tt_27C_1v2 (its only corner) |
+| Rollett k, 1 to 20 GHz | above 1 | 204 | 128 | ff_125C_0v9 |
+| Supply current after start-up (mA) | at least 2 | 8.94 | 5.04 | ss_m40C_0v9 |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.8 | 23.0 | ss_m40C_0v9 |
 | Model against transistors (dB) | at most 1 | not measured | | |
 | IIP3, low range, stretch (dBm) | at least -10 | not measured | | |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.45 | | |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.44 | | |
 
 Open items are listed in `signoff/pending`, which CI prints.
 
