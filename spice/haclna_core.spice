@@ -8,9 +8,9 @@ Xbias vb1 vb2 vb3 vdd vss lna_bias
 Xrange low_range mb_gate vdd2 vss lna_range
 
 * stage rails, kept apart so that the tanks close no loop through the supply
-XRf1 vdd vdd1 vss rppd w=20u l=0.5u b=0
-XRf2 vdd vdd2 vss rppd w=20u l=0.5u b=0
-XCdec1a vdd1 vss cap_cmim w=58u l=58u
+XRf1 vdd vdd1 vss rppd w=20u l=0.5u b=0 $ about 10 Ohm, 55 mV at the 5.5 mA of stage one
+XRf2 vdd vdd2 vss rppd w=20u l=0.5u b=0 $ about 10 Ohm, 31 mV at the 3.1 mA of stage two
+XCdec1a vdd1 vss cap_cmim w=58u l=58u $ four of 5 pF, 20 pF on each rail
 XCdec1b vdd1 vss cap_cmim w=58u l=58u
 XCdec1c vdd1 vss cap_cmim w=58u l=58u
 XCdec1d vdd1 vss cap_cmim w=58u l=58u

@@ -30,21 +30,21 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 Every figure below is from the schematic, simulated by `signoff run signoff/haclna.toml` on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the gain step with mismatch over 30 fixed seeds at tt_27C_1v2. The core is not drawn yet, so no figure comes from an extracted layout, and the model rows are not measured.
 
-| Row | Limit | tt_27C_1v2 | Worst | Where |
-|---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 26.8 | 22.5 | ss_m40C_0v9 |
-| Gain step (dB) | 4.5 to 7.5 | 5.57 to 6.01 | 5.01 | ss_m40C_0v9 |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 5.30 to 6.19 | 5.30 | tt_27C_1v2, sample 12 |
-| Noise figure, high range (dB) | at most 5.0 | 2.44 | 3.44 | ff_125C_0v9 |
-| S11, both ranges (dB) | at most -8 | -18.1 | -14.6 | ss_m40C_0v9 |
-| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.2 | ff_m40C_1v32_rwcs |
-| Supply power, both ranges (mW) | at most 14 | 10.7 to 10.9 | 10.9 | tt_27C_1v2 (its only corner) |
-| Rollett k, 1 to 20 GHz | above 1 | 204 | 128 | ff_125C_0v9 |
-| Supply current after start-up (mA) | at least 2 | 8.94 | 5.04 | ss_m40C_0v9 |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.8 | 23.0 | ss_m40C_0v9 |
-| Model against transistors (dB) | at most 1 | not measured | | |
-| IIP3, low range, stretch (dBm) | at least -10 | not measured | | |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.44 | | |
+| Row | Limit | tt_27C_1v2 | Worst | Where | From |
+|---|---|---|---|---|---|
+| Gain, high range (dB) | at least 10 | 26.8 | 22.5 | ss_m40C_0v9 | schematic |
+| Gain step (dB) | 4.5 to 7.5 | 5.57 to 6.01 | 5.01 | ss_m40C_0v9 | schematic |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 5.30 to 6.19 | 5.30 | tt_27C_1v2, sample 12 | schematic |
+| Noise figure, high range (dB) | at most 5.0 | 2.44 | 3.44 | ff_125C_0v9 | schematic |
+| S11, both ranges (dB) | at most -8 | -18.1 | -14.6 | ss_m40C_0v9 | schematic |
+| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.2 | ff_m40C_1v32_rwcs | schematic |
+| Supply power, both ranges (mW) | at most 14 | 10.7 to 10.9 | 10.9 | tt_27C_1v2 (its only corner) | schematic |
+| Rollett k, 1 to 20 GHz | above 1 | 204 | 128 | ff_125C_0v9 | schematic |
+| Supply current after start-up (mA) | at least 2 | 8.94 | 5.04 | ss_m40C_0v9 | schematic |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.8 | 23.0 | ss_m40C_0v9 | schematic |
+| Model against transistors (dB) | at most 1 | not measured | | | model, not built |
+| IIP3, low range, stretch (dBm) | at least -10 | not measured | | | model, not built |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.44 | | | schematic |
 
 Open items are listed in `signoff/pending`, which CI prints.
 
