@@ -8,7 +8,7 @@ from scipy.integrate import quad
 from scipy.optimize import brentq
 
 from haclna import rf
-from haclna.spiceio import read_wrdata
+from haclna.spiceio import read_table
 
 FREQUENCY = 5.7e9
 PERIOD = 1 / FREQUENCY
@@ -38,7 +38,8 @@ def test_tanh_reference_point():
 
 def test_tanh_stage_gives_its_compression_point(ngspice):
     folder = ngspice("tanh_steps.sp")
-    time, (drive, output) = read_wrdata(folder / "tanh.txt", 2)
+    table = read_table(folder / "tanh.txt", ["time", "v(x)", "v(y)"])
+    time, drive, output = table["time"], table["v(x)"], table["v(y)"]
 
     # Measure the last six whole periods of every step
     pin_dbm = []

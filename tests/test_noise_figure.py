@@ -6,15 +6,15 @@ import numpy as np
 import pytest
 
 from haclna import rf
-from haclna.spiceio import read_wrdata
+from haclna.spiceio import read_table
 
 
 @pytest.mark.parametrize("deck, loss_db", [("pad_3db_pi.sp", 3.0), ("pad_6db_t.sp", 6.0)])
 def test_matched_pad_has_its_loss_as_noise_figure(ngspice, deck, loss_db):
     folder = ngspice(deck)
-    frequency, (inoise,) = read_wrdata(folder / "inoise.txt", 1, rows=3)
-    nf_db = rf.noise_figure_db(inoise)
-    assert nf_db.shape == frequency.shape
+    table = read_table(folder / "inoise.txt", ["frequency", "inoise_spectrum"], rows=3)
+    nf_db = rf.noise_figure_db(table["inoise_spectrum"])
+    assert nf_db.shape == table["frequency"].shape
     assert np.all(np.abs(nf_db - loss_db) < 0.05), nf_db
 
 

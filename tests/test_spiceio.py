@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice
-from haclna.spiceio import SimulatorOutputError, read_rows, read_table, read_wrdata
+from haclna.spiceio import SimulatorOutputError, read_rows, read_table
 
 ROWS = 5
 
@@ -23,23 +23,6 @@ def garble(folder, tmp_path, name, change):
     text = (folder / name).read_text()
     path.write_text(change(text))
     return path
-
-
-def test_wrdata_complex_vectors(written):
-    frequency, (voltage, current) = read_wrdata(written / "complex.txt", 2, rows=ROWS)
-    assert frequency == pytest.approx(np.logspace(8, 10, ROWS), rel=1e-7)
-
-    # Compare with the RC low-pass of formats.sp
-    expected = 1 / (1 + 2j * np.pi * frequency * 1e3 * 1e-12)
-    assert voltage == pytest.approx(expected, rel=1e-6)
-    assert current == pytest.approx(-(1 - expected) / 1e3, rel=1e-6)
-
-
-def test_wrdata_real_vectors(written):
-    frequency, (magnitude, phase) = read_wrdata(written / "real.txt", 2, rows=ROWS)
-    assert magnitude.dtype == float
-    assert magnitude == pytest.approx(1 / np.abs(1 + 2j * np.pi * frequency * 1e-9), rel=1e-6)
-    assert phase == pytest.approx(-np.arctan(2 * np.pi * frequency * 1e-9), rel=1e-6)
 
 
 def test_table_reads_named_columns(written):
@@ -67,35 +50,13 @@ CHANGES = {
 
 
 @pytest.mark.parametrize("change", CHANGES.values(), ids=CHANGES.keys())
-@pytest.mark.parametrize("name, count", [("complex.txt", 2), ("real.txt", 2)])
-def test_wrdata_fails_on_garbled_file(written, tmp_path, name, count, change):
-    path = garble(written, tmp_path, name, change)
-    with pytest.raises(SimulatorOutputError):
-        read_wrdata(path, count, rows=ROWS)
-
-
-def test_wrdata_fails_on_wrong_count_or_scale(written, tmp_path):
-    with pytest.raises(SimulatorOutputError):
-        read_wrdata(written / "complex.txt", 3)
-    with pytest.raises(SimulatorOutputError):
-        read_wrdata(written / "real.txt", 1)
-    with pytest.raises(SimulatorOutputError):
-        read_wrdata(written / "table.txt", 1)
-    path = garble(written, tmp_path, "real.txt", lambda text: text.replace(" 1.00000000e+10 ", " 1.00000001e+10 ", 1))
-    with pytest.raises(SimulatorOutputError, match="scale"):
-        read_wrdata(path, 2)
-
-
-@pytest.mark.parametrize("change", CHANGES.values(), ids=CHANGES.keys())
 def test_table_fails_on_garbled_file(written, tmp_path, change):
     path = garble(written, tmp_path, "table.txt", change)
     with pytest.raises(SimulatorOutputError):
         read_table(path, ["frequency", "mag(v(out))", "ph(v(out))"], rows=ROWS)
 
 
-def test_readers_fail_on_missing_file(tmp_path):
-    with pytest.raises(SimulatorOutputError, match="no such file"):
-        read_wrdata(tmp_path / "absent.txt", 1)
+def test_table_fails_on_missing_file(tmp_path):
     with pytest.raises(SimulatorOutputError, match="no such file"):
         read_table(tmp_path / "absent.txt", ["frequency"])
 

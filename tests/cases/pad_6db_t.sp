@@ -12,6 +12,8 @@ Rl out 0 50 noisy=0
 set num_threads=1
 noise v(out) vs lin 3 1e6 1e9
 setplot noise1
+set wr_singlescale
+set wr_vecnames
 wrdata inoise.txt inoise_spectrum
 .endc
 .end

@@ -8,6 +8,8 @@ By y 0 v = tanh(v(x))
 .control
 set num_threads=1
 tran 2p 90n 0 4p
+set wr_singlescale
+set wr_vecnames
 wrdata tanh.txt v(x) v(y)
 .endc
 .end
