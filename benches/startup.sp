@@ -18,7 +18,6 @@ tran 5n 12u 0 20n
 let idd = -1000*i(vsup)
 meas tran idd_ma avg idd from=11.5u to=12u
 meas tran vb1_end avg v(xdut.xcore.vb1) from=11.5u to=12u
-meas tran vb1_early avg v(xdut.xcore.vb1) from=11.9u to=12u
 echo "idd_ma = $&idd_ma"
 echo "vb1 = $&vb1_end"
 .endc
