@@ -11,7 +11,6 @@ from haclna.spiceio import read_table
 FREQUENCY = 5.7e9
 DWELL = 12 / FREQUENCY
 STEPS = 30
-START_DBM = -36.0
 SOURCE_OHM = 50.0
 
 
