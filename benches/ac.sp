@@ -20,24 +20,16 @@ set num_threads=1
 op
 let idd = -1000*i(vsup)
 echo "idd_ma = $&idd"
-echo "vx = $&v(xdut.xcore.xgain.x)"
-let vdsat3 = @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[vdss]
-echo "vdsat_m3 = $&vdsat3"
-let margin3 = v(xdut.xcore.xgain.x) - vdsat3
-echo "x_margin = $&margin3"
 let vhigh = v(sup)
 set vhigh = $&vhigh
 ac lin 21 5.6e9 5.8e9
 let gain = db(v(rfout)/0.5)
-let g3 = db(v(xdut.xcore.xgain.gate)/0.5)
 let s11 = db(2*v(rfin) - 1)
 meas ac gain_high_db min gain
 meas ac gain_high_max max gain
-meas ac g3_db min g3
 meas ac s11_high max s11
 echo "gain_high_db = $&gain_high_db"
 echo "gain_high_max_db = $&gain_high_max"
-echo "g3_db = $&g3_db"
 echo "s11_db = $&s11_high"
 let gain_high = gain
 

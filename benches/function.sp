@@ -6,13 +6,16 @@ haclna whole-circuit transient with range changes
 * supply ramp, tone bursts, mixer load and range control
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rrail sup vdd 1
-Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.08u && time < 3.1u) || (time > 3.18u && time < 3.2u) || (time > 3.29u && time < 3.31u) ? 1 : 0)
+Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.092u && time < 3.1u) || (time > 3.192u && time < 3.2u) || (time > 3.302u && time < 3.31u) ? 1 : 0)
 Rs src rfin 50
 Xdut rfin rfout low_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 pulse(0 {vdd} 3.1u 100p 100p 100n 1)
 Rrange range low_range 1k
+
+* Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
+.options klu
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 haclna input 1 dB compression, low range
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
-.param f0=5.7e9 dwell=2.105263e-9 start_dbm=-36
+.param f0=5.7e9 dwell=2.105263e-9 start_dbm=-30
 
 * supply, stepped tone, mixer load and range control
 Vsup sup 0 {vdd}
@@ -14,12 +14,15 @@ Rmix rfout 0 1k
 Vrange range 0 dc {vdd}
 Rrange range low_range 1k
 
+* Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
+.options klu
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(src) v(rfout)
-tran 2p 63.2n 0 5p
+tran 4.386p 50.53n 0 8.772p
 wrdata tone.txt v(src) v(rfout)
 .endc
 .end

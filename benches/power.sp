@@ -12,19 +12,15 @@ Rmix rfout 0 1k
 Vrange range 0 pulse(0 {vdd} 3.2u 100p 100p 1 2)
 Rrange range low_range 1k
 
+* Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
+.options klu
+
 .control
 set num_threads=1
-save sup i(vsup) @n.xdut.xcore.xinput.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xinput.xm2.nsg13_lv_nmos[ids] @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids]
+save sup i(vsup)
 tran 1n 3.6u 0 5n
 let pwr = -1000*v(sup)*i(vsup)
 
-* RF device currents in the high range, for their budgets of 3.5, 2.0 and 3.0 mA
-let i1 = 1000*@n.xdut.xcore.xinput.xm1.nsg13_lv_nmos[ids]
-let i2 = 1000*@n.xdut.xcore.xinput.xm2.nsg13_lv_nmos[ids]
-let i3 = 1000*@n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids]
-meas tran i_m1_ma avg i1 from=3.0u to=3.2u
-meas tran i_m2_ma avg i2 from=3.0u to=3.2u
-meas tran i_m3_ma avg i3 from=3.0u to=3.2u
 meas tran power_high avg pwr from=3.0u to=3.2u
 meas tran power_low avg pwr from=3.4u to=3.6u
 echo "power_mw = $&power_high"

@@ -12,8 +12,12 @@ Rmix rfout 0 1k
 Vrange range 0 dc 0
 Rrange range low_range 1k
 
+* Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
+.options klu
+
 .control
 set num_threads=1
+save sup i(vsup) xdut.xcore.vb1
 tran 5n 12u 0 20n
 let idd = -1000*i(vsup)
 meas tran idd_ma avg idd from=11.5u to=12u

@@ -111,3 +111,57 @@ Replica currents off after the RF devices were resized
    now has 4 um fingers like M3, the M2 replica sits on 300 Ohm (20 mV at
    its current), and the mirrors have 41, 24 and 28 fingers. The power bench
    reads 3.49, 2.05 and 3.10 mA.
+
+Drawn core
+----------
+
+Guard rings of unequal cells shorted contacts
+   Two RF cells of different height that shared a guard ring put their ring
+   contacts out of line, and the merged contacts broke CntB.a1, CntB.b,
+   CntB.b2 and Cnt.b. Rings are now shared only between cells of equal
+   height. Other NMOS neighbours sit 0.4 um apart and PMOS neighbours abut
+   well to well.
+
+Facing rows on one strap track
+   Two rows that strapped onto the same Metal3 track overlapped their Via3
+   arrays (V3.a, V3.b) and risked Metal3 shorts. Each row now has its own
+   tracks, and common nets are joined by Metal5 jumpers or the bias spine.
+
+Fixed track extensions
+   Extensions typed as fixed lengths broke when the Ma and Mb column grew,
+   and the vdd2 via stack landed on the Metal5 plate of the vdd2 decoupling,
+   which shorted vdd2 to vss. Extensions are now computed to absolute
+   targets, and via stacks keep apart (the vdd port and the start-up riser
+   had broken V4.a and V4.b).
+
+Unplaced PCells written as top cells
+   PCells that were read but not placed left extra top cells in the GDS.
+   Only the top cell and the cells under it are written now.
+
+Narrow RF cells
+   Cells with fingers of 1 um or less are too short for two straps. Their
+   strips run out on Metal2 over the gate ring and are strapped there.
+
+KLayout batch mode hid a failed PCell
+   ``raise SystemExit("...")`` in a ``klayout -b`` script exits with 0 and
+   prints nothing. haclna/pcells.py raises RuntimeError, which exits with 1
+   and shows the message.
+
+Two nets through the mb_gate bypass plates
+   The mb_gate path from the inverter to the Mb gates and the only vss link
+   between the west and east halves both ran through the plates of XCmb. The
+   planted fault no_mb_gate_bypass exposed it: without XCmb, mb_gate split
+   and the range NMOS reached vss only through the substrate. Both nets now
+   have Metal4 links under the capacitor.
+
+MIM plates and the slit rule
+   No metal outside a MIM may be wider than 30 um, so the decoupling plates
+   are joined by 10 um bridges. A TopMetal1 tab that crosses the MIM edge
+   passes MIM.e, and the Metal5 island of a TopMetal1 to Metal4 stack keeps
+   0.6 um from the plate's Metal5.
+
+Strap count against capacitance
+   Two strap columns per RF cell give almost the capacitance of eight (d1
+   to s1 went only from 73 to 70 fF), because most of the drain-source
+   coupling is in the kit cell's own interleaved Metal1 and Metal2 strips,
+   about 8.7 fF per cell of 6 x 5 um. Two columns are used.

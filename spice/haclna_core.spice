@@ -19,12 +19,4 @@ XCdec2b vdd2 vss cap_cmim w=58u l=58u
 XCdec2c vdd2 vss cap_cmim w=58u l=58u
 XCdec2d vdd2 vss cap_cmim w=58u l=58u
 
-* estimated wire loads, until the core is drawn and extracted
-XCw_g1 g1 vss cparasitic c=20f
-XCw_d1 d1 vss cparasitic c=15f
-XCw_s2 s2 vss cparasitic c=15f
-XCw_d2 d2 vss cparasitic c=15f
-XCw_d3 d3 vss cparasitic c=20f
-XCw_out rfout vss cparasitic c=10f
-XCw_mb mb_gate vss cparasitic c=5f
 .ends haclna_core

@@ -1,41 +1,77 @@
 * Bias generator
 .subckt lna_bias vb1 vb2 vb3 vdd vss
 
-* finger counts, retuned with the RF devices
-.param m1_replica_fingers=2 m2_replica_fingers=2 m3_replica_fingers=2
-.param m1_mirror_fingers=41 m2_mirror_fingers=24 m3_mirror_fingers=28
-.param core_fingers=7
+* mirror ratios in PMOS fingers, each output against core_fingers
+.param core_fingers=54
+.param m1_mirror_fingers=129 m2_mirror_fingers=80 m3_mirror_fingers=118
 
-* constant-gm pair
-XMN1 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2 $ gm/ID 17 at 19.5 uA, RF length so gm tracks M1 to M3 over temperature
-XMN2 pair_drain2 nbias core_source vss sg13_lv_nmos w=20u l=0.15u ng=8 $ 4 x MN1, gm/ID 23, 45 mV over VDSsat at ss_125C_0v9
-XRCORE core_source vss vss rppd w=1u l=12u b=0 $ 3.1 kOhm, gm of MN1 = 1.04/R
+* constant-gm pair, K = 8 in unit cells
+* Each cell draws its own channel length, which moves a 0.15 um device by about 1.7 mV, so the pair is split into many cells.
+XMN1_1 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2 $ sixteen cells of 2 x 2.5 um, 80 um at 1 uA/um, RF length so gm tracks M1 to M3
+XMN1_2 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_3 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_4 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_5 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_6 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_7 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_8 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_9 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_10 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_11 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_12 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_13 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_14 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_15 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_16 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN2_1 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16 $ sixteen cells of 16 x 2.5 um, 8 x MN1, IR of 75 mV at tt holds the core's mismatch near 1.5 %
+XMN2_2 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_3 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_4 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_5 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_6 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_7 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_8 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_9 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_10 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_11 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_12 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_13 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_14 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_15 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XMN2_16 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
+XRCORE core_source vss vss rppd w=4u l=13.3u b=0 $ 870 Ohm, 86 uA a branch at tt, 4 um wide so its own mismatch stays near 0.15 %
 
-* Both cascodes take the pair's gate, so the pair's drains stay put when vdd moves.
-* The 3 um devices have the lower threshold, which leaves the 0.15 um pair saturated beneath them.
-XMC1 nbias nbias pair_drain1 vss sg13_lv_nmos w=80u l=3u ng=16 $ gm/ID 20, holds MN1 at VDS 0.2 V
-XMC2 pbias nbias pair_drain2 vss sg13_lv_nmos w=250u l=3u ng=50 $ 3.1 x MC1, splits the hot 0.9 V headroom between MN2 and itself
+* cascodes, gates lifted above nbias by Rcascode
+* Both pair drains sit I x Rcascode higher than the cascodes alone would hold them. That drop rises with temperature like VDSsat, so MN2 keeps its margin at ff_125C_0v9.
+XRCASCODE cascode_gate nbias vss rppd w=4u l=10.6u b=0 $ 700 Ohm, about 60 mV at tt and 75 mV at 125 C
+XMC1 nbias cascode_gate pair_drain1 vss sg13_lv_nmos w=100u l=0.3u ng=10 $ 1/16 of MC2, holds MN1 about 30 mV under MN2's VDS so MN1 stays saturated at ff_125C_0v9
+XMC2 pbias cascode_gate pair_drain2 vss sg13_lv_nmos w=1600u l=0.3u ng=160 $ 0.3 um keeps its threshold 70 mV under the pair's at every process corner, wide for a low VGS
 
+* core PMOS at 1.6 uA a finger at tt, so VSG stays at 0.42 V at ss_125C_0v9_rbcs and MC2 keeps its margin at 0.9 V
 * Keep PMOS fingers at 10 um or less. Fingers of 30 um raise the threshold by 80 mV and the core runs out of headroom at 0.9 V.
-XMP1 nbias pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ gm/ID 14 at 19.5 uA, VSG 0.44 V at ss_125C_0v9
+XMP1 cascode_gate pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ 54 fingers of 10 um
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ matches MP1
 
 * start-up
 XMS1 pbias start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls pbias low while the core is off
 XMS2 start nbias vss vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ short and narrow, so it releases the start-up only above the pair's threshold
-XMS3 start nbias vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ 0.06 uA at tt, under 1 % of the core current at every corner
+XMS3 start nbias vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ 0.08 uA at tt, under 0.2 % of the core current at every corner
 
 * M1 replica
-XMP3 vb1 pbias vdd vdd sg13_lv_pmos w={m1_mirror_fingers*10u} l=2u ng={m1_mirror_fingers} $ 41 fingers, about 115 uA
-XMR1 vb1 vb1 vss vss sg13_lv_nmos w={m1_replica_fingers*5u} l=0.15u ng={m1_replica_fingers} $ 57 uA a finger at VGS = VDS, M1 takes 72 uA a finger at 1.15 V
+XMP3 vb1 pbias vdd vdd sg13_lv_pmos w={m1_mirror_fingers*10u} l=2u ng={m1_mirror_fingers} $ about 210 uA
+XMR1_1 vb1 vb1 replica1_source vss sg13_lv_nmos w=10u l=0.15u ng=2 $ two cells of 2 x 5 um like M1's fingers, 1/12 of M1, 2.6 mV of mismatch
+XMR1_2 vb1 vb1 replica1_source vss sg13_lv_nmos w=10u l=0.15u ng=2
+XRSOURCE1 replica1_source vss vss rppd w=10u l=2.03u b=0 $ 55 Ohm, 11 mV like the loss of Ls (0.9 nH, 3.2 Ohm) at 3.5 mA
 
 * M2 replica
-XMP4 vb2 pbias vdd vdd sg13_lv_pmos w={m2_mirror_fingers*10u} l=2u ng={m2_mirror_fingers} $ 24 fingers, about 67 uA
-XMR2 vb2 vb2 replica_source vss sg13_lv_nmos w={m2_replica_fingers*5u} l=0.15u ng={m2_replica_fingers} $ 33 uA a finger at VGS = VDS, M2 (200 um) takes 49 uA a finger at 1.1 V
-XRSOURCE replica_source vss vss rppd w=2u l=2.1u b=0 $ 300 Ohm, 20 mV like Ldown (2.9 nH, 10 Ohm) at 2 mA
+XMP4 vb2 pbias vdd vdd sg13_lv_pmos w={m2_mirror_fingers*10u} l=2u ng={m2_mirror_fingers} $ about 130 uA
+XMR2_1 vb2 vb2 replica2_source vss sg13_lv_nmos w=10u l=0.15u ng=2 $ two cells of 2 x 5 um like M2's fingers, 1/10 of M2
+XMR2_2 vb2 vb2 replica2_source vss sg13_lv_nmos w=10u l=0.15u ng=2
+XRSOURCE2 replica2_source vss vss rppd w=4u l=2.42u b=0 $ 160 Ohm, 21 mV like the loss of Ldown (10.4 Ohm) at 2 mA
 
 * M3 replica
-XMP5 vb3 pbias vdd vdd sg13_lv_pmos w={m3_mirror_fingers*10u} l=2u ng={m3_mirror_fingers} $ 28 fingers, about 78 uA
-XMR3 vb3 vb3 vss vss sg13_lv_nmos w={m3_replica_fingers*4u} l=0.15u ng={m3_replica_fingers} $ 4 um fingers like M3, 39 uA a finger at VGS = VDS, M3 takes 41 uA a finger at x
+XMP5 vb3 pbias vdd vdd sg13_lv_pmos w={m3_mirror_fingers*10u} l=2u ng={m3_mirror_fingers} $ about 190 uA
+XMR3_1 vb3 vb3 vss vss sg13_lv_nmos w=10u l=0.15u ng=2 $ two cells of 2 x 5 um like M3's fingers, 1/15 of M3
+XMR3_2 vb3 vb3 vss vss sg13_lv_nmos w=10u l=0.15u ng=2
 
 .ends lna_bias

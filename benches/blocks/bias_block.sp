@@ -1,37 +1,78 @@
 Bias block bench
-* copy drain voltages, M3 near 0.3 V away from 1.2 V
-.param vd1={1.15*vdd/1.2} vd2={1.1*vdd/1.2} vd3={abs(vdd-1.2) < 0.01 ? 0.35 : 0.3}
 
-* supply ramp through the rail
+* supply ramp through the rail, bias cell fed through a current probe
 Vsupply supply 0 PWL(0 0 10u {vdd})
 Rrail supply vdd 1
-Xdut vb1 vb2 vb3 vdd 0 lna_bias
+Vbias vdd bias_supply 0
+Xdut vb1 vb2 vb3 bias_supply 0 lna_bias
 
-* M1 copy behind its gate resistor
-XRB1 vb1 g1 0 rppd w=0.5u l=9.5u b=0
-XM1 d1 g1 0 0 sg13_lv_nmos w=240u l=0.15u ng=48
-Vd1 d1 0 PWL(0 0 10u {vd1})
+* stage rails and coil losses as in haclna_core and haclna
+* Keep the coil values equal to those of haclna, because the loss of Ls and the VGS of Ma set the copies' currents.
+XRf1 vdd vdd1 0 rppd w=20u l=0.5u b=0
+XRf2 vdd vdd2 0 rppd w=20u l=0.5u b=0
+Xld d1 vdd1 coil l=5n q=10
+Xls s1 sense1 coil l=0.9n q=10
+Xl2 d2 vdd1 coil l=1.62n q=10
+Xldown s2 sense2 coil l=2.9n q=10
+Xlout d3 vdd2 coil l=2.2n q=10
 
-* M2 copy over the Ldown drop, gate bypassed at the device
-XM2 d2 vb2 s2 0 sg13_lv_nmos w=200u l=0.15u ng=40
-XC2 vb2 0 cap_cmim w=36u l=36u
-Rldown s2 0 10
-Vd2 d2 0 PWL(0 0 10u {vd2})
+* M1 copy, eight RF cells behind the gate resistor
+XRB1 vb1 g1 0 rppd w=0.5u l=20u b=0
+XM1_1 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_2 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_3 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_4 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_5 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_6 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_7 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM1_8 d1 g1 s1 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+Vm1 sense1 0 0
 
-* M3 copy behind its gate resistor
-XRB3 vb3 g3 0 rppd w=0.5u l=9.5u b=0
-XM3 d3 g3 0 0 sg13_lv_nmos w=300u l=0.15u ng=75
-Vd3 d3 0 PWL(0 0 10u {vd3})
+* M2 copy, eight RF cells with the gate bypassed at the devices
+XM2_1 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_2 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_3 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_4 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_5 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_6 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_7 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XM2_8 d2 vb2 s2 0 sg13_lv_nmos w=25u l=0.15u ng=5 rfmode=1
+XC2 vb2 0 cap_cmim w=40u l=40u
+Vm2 sense2 0 0
+
+* M3 copy under Ma, which sets node x
+XRB3 vb3 g3 0 rppd w=0.5u l=12u b=0
+XM3_1 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_2 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_3 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_4 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_5 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_6 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_7 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_8 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_9 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+XM3_10 x g3 sense3 0 sg13_lv_nmos w=30u l=0.15u ng=6 rfmode=1
+Vm3 sense3 0 0
+XMA_1 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_2 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_3 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_4 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_5 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_6 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_7 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
+XMA_8 d3 vdd2 x 0 sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 
 .control
 set num_threads=1
 
 * keep what the figures need
-save vb1 vb2 vb3 i(vsupply) i(vd1) i(vd2) i(vd3)
-save @n.xm1.nsg13_lv_nmos[gm] @n.xm2.nsg13_lv_nmos[gm] @n.xm3.nsg13_lv_nmos[gm]
-save @n.xdut.xms3.nsg13_lv_pmos[ids] @n.xdut.xmn1.nsg13_lv_nmos[ids] @n.xdut.xmn2.nsg13_lv_nmos[ids]
-save @n.xdut.xmn1.nsg13_lv_nmos[vds] @n.xdut.xmn1.nsg13_lv_nmos[vdss]
-save @n.xdut.xmn2.nsg13_lv_nmos[vds] @n.xdut.xmn2.nsg13_lv_nmos[vdss]
+save vb1 vb2 vb3 i(vbias) i(vm1) i(vm2) i(vm3)
+save @n.xm1_1.nsg13_lv_nmos[gm] @n.xm1_2.nsg13_lv_nmos[gm] @n.xm1_3.nsg13_lv_nmos[gm] @n.xm1_4.nsg13_lv_nmos[gm] @n.xm1_5.nsg13_lv_nmos[gm] @n.xm1_6.nsg13_lv_nmos[gm] @n.xm1_7.nsg13_lv_nmos[gm] @n.xm1_8.nsg13_lv_nmos[gm]
+save @n.xm2_1.nsg13_lv_nmos[gm] @n.xm2_2.nsg13_lv_nmos[gm] @n.xm2_3.nsg13_lv_nmos[gm] @n.xm2_4.nsg13_lv_nmos[gm] @n.xm2_5.nsg13_lv_nmos[gm] @n.xm2_6.nsg13_lv_nmos[gm] @n.xm2_7.nsg13_lv_nmos[gm] @n.xm2_8.nsg13_lv_nmos[gm]
+save @n.xm3_1.nsg13_lv_nmos[gm] @n.xm3_2.nsg13_lv_nmos[gm] @n.xm3_3.nsg13_lv_nmos[gm] @n.xm3_4.nsg13_lv_nmos[gm] @n.xm3_5.nsg13_lv_nmos[gm] @n.xm3_6.nsg13_lv_nmos[gm] @n.xm3_7.nsg13_lv_nmos[gm] @n.xm3_8.nsg13_lv_nmos[gm] @n.xm3_9.nsg13_lv_nmos[gm] @n.xm3_10.nsg13_lv_nmos[gm]
+save @n.xdut.xms3.nsg13_lv_pmos[ids] @n.xdut.xmc1.nsg13_lv_nmos[ids] @n.xdut.xmc2.nsg13_lv_nmos[ids]
+save @n.xdut.xmn1_1.nsg13_lv_nmos[vds] @n.xdut.xmn1_1.nsg13_lv_nmos[vdss]
+save @n.xdut.xmn2_1.nsg13_lv_nmos[vds] @n.xdut.xmn2_1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmc1.nsg13_lv_nmos[vds] @n.xdut.xmc1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmc2.nsg13_lv_nmos[vds] @n.xdut.xmc2.nsg13_lv_nmos[vdss]
 save @n.xdut.xmp1.nsg13_lv_pmos[vds] @n.xdut.xmp1.nsg13_lv_pmos[vdss]
@@ -45,12 +86,12 @@ tran 10n 16u
 let last = length(time) - 1
 
 * report copy currents and gm
-let i_m1_ma = -1000*i(vd1)[last]
-let i_m2_ma = -1000*i(vd2)[last]
-let i_m3_ma = -1000*i(vd3)[last]
-let gm_m1_ms = 1000*@n.xm1.nsg13_lv_nmos[gm][last]
-let gm_m2_ms = 1000*@n.xm2.nsg13_lv_nmos[gm][last]
-let gm_m3_ms = 1000*@n.xm3.nsg13_lv_nmos[gm][last]
+let i_m1_ma = 1000*i(vm1)[last]
+let i_m2_ma = 1000*i(vm2)[last]
+let i_m3_ma = 1000*i(vm3)[last]
+let gm_m1_ms = 1000*(@n.xm1_1.nsg13_lv_nmos[gm][last] + @n.xm1_2.nsg13_lv_nmos[gm][last] + @n.xm1_3.nsg13_lv_nmos[gm][last] + @n.xm1_4.nsg13_lv_nmos[gm][last] + @n.xm1_5.nsg13_lv_nmos[gm][last] + @n.xm1_6.nsg13_lv_nmos[gm][last] + @n.xm1_7.nsg13_lv_nmos[gm][last] + @n.xm1_8.nsg13_lv_nmos[gm][last])
+let gm_m2_ms = 1000*(@n.xm2_1.nsg13_lv_nmos[gm][last] + @n.xm2_2.nsg13_lv_nmos[gm][last] + @n.xm2_3.nsg13_lv_nmos[gm][last] + @n.xm2_4.nsg13_lv_nmos[gm][last] + @n.xm2_5.nsg13_lv_nmos[gm][last] + @n.xm2_6.nsg13_lv_nmos[gm][last] + @n.xm2_7.nsg13_lv_nmos[gm][last] + @n.xm2_8.nsg13_lv_nmos[gm][last])
+let gm_m3_ms = 1000*(@n.xm3_1.nsg13_lv_nmos[gm][last] + @n.xm3_2.nsg13_lv_nmos[gm][last] + @n.xm3_3.nsg13_lv_nmos[gm][last] + @n.xm3_4.nsg13_lv_nmos[gm][last] + @n.xm3_5.nsg13_lv_nmos[gm][last] + @n.xm3_6.nsg13_lv_nmos[gm][last] + @n.xm3_7.nsg13_lv_nmos[gm][last] + @n.xm3_8.nsg13_lv_nmos[gm][last] + @n.xm3_9.nsg13_lv_nmos[gm][last] + @n.xm3_10.nsg13_lv_nmos[gm][last])
 echo "i_m1_ma = $&i_m1_ma"
 echo "i_m2_ma = $&i_m2_ma"
 echo "i_m3_ma = $&i_m3_ma"
@@ -59,10 +100,12 @@ echo "gm_m2_ms = $&gm_m2_ms"
 echo "gm_m3_ms = $&gm_m3_ms"
 
 * report supply and start-up currents
-let idd_bias_ma = -1000*i(vsupply)[last]
-let core_ua = 1e6*(@n.xdut.xmn1.nsg13_lv_nmos[ids][last] + @n.xdut.xmn2.nsg13_lv_nmos[ids][last])
+let idd_bias_ma = 1000*i(vbias)[last]
+let idd_total_ma = i_m1_ma + i_m2_ma + i_m3_ma + idd_bias_ma
+let core_ua = 1e6*(@n.xdut.xmc1.nsg13_lv_nmos[ids][last] + @n.xdut.xmc2.nsg13_lv_nmos[ids][last])
 let startup_pct = 100*abs(@n.xdut.xms3.nsg13_lv_pmos[ids][last])/(1e-6*core_ua)
 echo "idd_bias_ma = $&idd_bias_ma"
+echo "idd_total_ma = $&idd_total_ma"
 echo "core_ua = $&core_ua"
 echo "startup_pct = $&startup_pct"
 
@@ -92,18 +135,19 @@ end
 let settle_us = 1e6*settle
 echo "settle_us = $&settle_us"
 
-* find the least saturation margin in the core and mirror
-let margin = 10
-let margin = min(margin, abs(@n.xdut.xmn1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn1.nsg13_lv_nmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmn2.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn2.nsg13_lv_nmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmc1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc1.nsg13_lv_nmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmc2.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc2.nsg13_lv_nmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmp1.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp1.nsg13_lv_pmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmp2.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp2.nsg13_lv_pmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmp3.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp3.nsg13_lv_pmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmp4.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp4.nsg13_lv_pmos[vdss][last]))
-let margin = min(margin, abs(@n.xdut.xmp5.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp5.nsg13_lv_pmos[vdss][last]))
-let vds_margin_mv = 1000*margin
+* report the saturation margins of the core and mirror
+let margin_mn2_mv = 1000*(abs(@n.xdut.xmn2_1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn2_1.nsg13_lv_nmos[vdss][last]))
+let margin_mc2_mv = 1000*(abs(@n.xdut.xmc2.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc2.nsg13_lv_nmos[vdss][last]))
+let vds_margin_mv = min(margin_mn2_mv, margin_mc2_mv)
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmn1_1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn1_1.nsg13_lv_nmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmc1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc1.nsg13_lv_nmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp1.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp1.nsg13_lv_pmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp2.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp2.nsg13_lv_pmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp3.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp3.nsg13_lv_pmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp4.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp4.nsg13_lv_pmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp5.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp5.nsg13_lv_pmos[vdss][last])))
+echo "margin_mn2_mv = $&margin_mn2_mv"
+echo "margin_mc2_mv = $&margin_mc2_mv"
 echo "vds_margin_mv = $&vds_margin_mv"
 .endc
 .end

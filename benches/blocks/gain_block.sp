@@ -1,20 +1,19 @@
 gain block bench
-.param l2=0.73n lout=2.35n
-.param ftone=5.7g pstart=-33 cycles=23
+.include $ROOT/spice/lna_gain.spice
+.include $ROOT/spice/lna_range.spice
+.param l2=1.62n lout=2.2n
 
 * supplies and M3 gate bias
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vb3 vb3 0 0.5
 
-* input tone, stepped by 1 dB when steps is 1, else held at -40 dBm
-Vsteps steps 0 0
-Vac vin tone dc 0 ac 1
-Btone tone 0 V = sqrt(0.1)*pow(10, (v(steps)*(pstart + floor(time*ftone/cycles)) + (1 - v(steps))*(-40))/20) * sin(2*pi*ftone*time)
+* small-signal drive
+Vac vin 0 dc 0 ac 1
 
-* stage one stand-in
+* stage one stand-in, M2 drain and the extracted d2 wiring
 Gone 0 d2 vin 0 0.05
-Cm2 d2 0 80f
+Cm2 d2 0 155f
 Xl2 d2 vdd1 coil l={l2} q=10
 
 * block under test
@@ -27,15 +26,15 @@ Xrange low_range mb_gate vdd2 0 lna_range
 Rmix rfout 0 1k
 Cmix rfout 0 200f
 
-* range control through 1 kOhm, toggled only in the settling run
+* range control through 1 kOhm
 Vlevel level 0 0
-Venable enable 0 0
-Vwave wave 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 220n {vdd} 220.1n 0)
-Bctl ctl 0 V = v(level) + v(enable)*v(wave)
-Rrange ctl low_range 1k
+Rrange level low_range 1k
 
 .control
 set num_threads=1
+
+* keep only the nodes that the figures read
+save rfout d2 d3 xdut.gate xdut.x vdd2 vb3
 
 * set the gm of M3 at 3.0 mA, tt_27C_1v2
 let gmtarget = 0.038296
@@ -55,7 +54,8 @@ while pass < 2
     set vnow = $&mid
     alter vb3 dc = $vnow
     op
-    let g = @n.xdut.xm3.nsg13_lv_nmos[gm]
+    * M3 is ten equal RF cells
+    let g = 10*@n.xdut.xm3_1.nsg13_lv_nmos[gm]
     if g > factor*gmtarget
       let hi = mid
     else
@@ -69,8 +69,8 @@ while pass < 2
 
 * keep the headroom at bcs resistors
     op
-    let margin_rbcs = v(xdut.x) - @n.xdut.xm3.nsg13_lv_nmos[vdss]
-    let i_rbcs = @n.xdut.xm3.nsg13_lv_nmos[ids]*1e3
+    let margin_rbcs = v(xdut.x) - @n.xdut.xm3_1.nsg13_lv_nmos[vdss]
+    let i_rbcs = 10*@n.xdut.xm3_1.nsg13_lv_nmos[ids]*1e3
     set rbcs = "$&margin_rbcs"
     set irbcs = "$&i_rbcs"
     destroy all
@@ -84,12 +84,12 @@ op
 let vsup = v(vdd2)
 set vlevel = $&vsup
 let vbias = v(vb3)
-let i_m3 = @n.xdut.xm3.nsg13_lv_nmos[ids]*1e3
-let gm_m3 = @n.xdut.xm3.nsg13_lv_nmos[gm]*1e3
+let i_m3 = 10*@n.xdut.xm3_1.nsg13_lv_nmos[ids]*1e3
+let gm_m3 = 10*@n.xdut.xm3_1.nsg13_lv_nmos[gm]*1e3
 let vx = v(xdut.x)
-let vdsat3 = @n.xdut.xm3.nsg13_lv_nmos[vdss]
-let vov3 = v(vb3) - @n.xdut.xm3.nsg13_lv_nmos[vth]
-let vova = v(vdd2) - v(xdut.x) - @n.xdut.xma.nsg13_lv_nmos[vth]
+let vdsat3 = @n.xdut.xm3_1.nsg13_lv_nmos[vdss]
+let vov3 = v(vb3) - @n.xdut.xm3_1.nsg13_lv_nmos[vth]
+let vova = v(vdd2) - v(xdut.x) - @n.xdut.xma_1.nsg13_lv_nmos[vth]
 let margin = vx - vdsat3
 echo "vb3 = $&vbias"
 echo "i_m3_ma = $&i_m3"
@@ -153,74 +153,5 @@ let stmax = vecmax(step)
 echo "gain_low_db = $&glmin"
 echo "step_db_min = $&stmin"
 echo "step_db_max = $&stmax"
-
-* step the tone from -33 dBm, low range
-alter vsteps dc = 1
-tran 4.386p 96.83n 0 4.386p
-linearize v(rfout)
-let period = 1/5.7e9
-let phase = 2*pi*5.7e9*time
-let vcos = v(rfout)*cos(phase)
-let vsin = v(rfout)*sin(phase)
-
-* take the fundamental over the last 11 cycles of each step
-let gains = vector(24)
-let k = 0
-while k < 24
-  let window = (time ge (23*k + 12)*period) * (time lt 23*(k + 1)*period)
-  let amp = 2*sqrt(mean(vcos*window)^2 + mean(vsin*window)^2)/mean(window)
-  let gains[k] = 20*log10(amp/(sqrt(0.1)*10^((-33 + k)/20)))
-  if k = 11
-    let swing = amp
-  end
-  let k = k + 1
-end
-
-* find the 1 dB point against -32 dBm, because the first step only starts the tanks
-let p1db = 0
-let k = 2
-while k < 24
-  if p1db = 0
-    if gains[k] < gains[1] - 1
-      let p1db = -33 + k - 1 + (gains[k-1] - gains[1] + 1)/(gains[k-1] - gains[k])
-    end
-  end
-  let k = k + 1
-end
-if p1db = 0
-  echo "no 1 dB compression up to -10 dBm"
-else
-  echo "p1db_dbm = $&p1db"
-end
-echo "swing_low_v = $&swing"
-
-* toggle the range at 20 ns and 220 ns, -40 dBm tone
-alter vsteps dc = 0
-alter vlevel dc = 0
-alter venable dc = 1
-tran 4.386p 402n 0 4.386p
-linearize v(rfout)
-let period = 1/5.7e9
-let phase = 2*pi*5.7e9*time
-let vcos = v(rfout)*cos(phase)
-let vsin = v(rfout)*sin(phase)
-
-* compare the gain 100 ns after each toggle with the gain just before the next
-let starts = vector(4)
-let starts[0] = 120n
-let starts[1] = 200n
-let starts[2] = 320n
-let starts[3] = 400n - 11*period
-let amps = vector(4)
-let k = 0
-while k < 4
-  let window = (time ge starts[k]) * (time lt starts[k] + 11*period)
-  let amps[k] = 2*sqrt(mean(vcos*window)^2 + mean(vsin*window)^2)/mean(window)
-  let k = k + 1
-end
-let settle_low = abs(20*log10(amps[0]/amps[1]))
-let settle_high = abs(20*log10(amps[2]/amps[3]))
-echo "settle_low_db = $&settle_low"
-echo "settle_high_db = $&settle_high"
 .endc
 .end

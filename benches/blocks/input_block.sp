@@ -1,8 +1,9 @@
 Input stage block bench
+.include $ROOT/spice/lna_input.spice
 Vdd vdd1 0 {vdd}
 Vb1 vb1 0 {vb1}
 Vb2 vb2 0 {vb2}
-.param vb1=0.51 vb2=0.50 lg=2.0n ls=0.5n ld=5n ldown=2.9n
+.param vb1=0.51 vb2=0.50 lg=2.2n ls=0.9n ld=5n ldown=2.9n
 
 * source and stage
 Vs src 0 dc 0 ac 1
@@ -21,10 +22,11 @@ Rd2 d2x d2 1m
 .control
 set num_threads=1
 op
-let i1 = 1000*@n.xdut.xm1.nsg13_lv_nmos[ids]
-let i2 = 1000*@n.xdut.xm2.nsg13_lv_nmos[ids]
-let gm1 = 1000*@n.xdut.xm1.nsg13_lv_nmos[gm]
-let gm2 = 1000*@n.xdut.xm2.nsg13_lv_nmos[gm]
+* M1 and M2 are eight equal RF cells each
+let i1 = 8000*@n.xdut.xm1_1.nsg13_lv_nmos[ids]
+let i2 = 8000*@n.xdut.xm2_1.nsg13_lv_nmos[ids]
+let gm1 = 8000*@n.xdut.xm1_1.nsg13_lv_nmos[gm]
+let gm2 = 8000*@n.xdut.xm2_1.nsg13_lv_nmos[gm]
 echo "i_m1_ma = $&i1"
 echo "i_m2_ma = $&i2"
 echo "gm_m1_ms = $&gm1"

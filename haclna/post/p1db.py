@@ -10,7 +10,7 @@ from haclna.spiceio import read_table
 
 FREQUENCY = 5.7e9
 DWELL = 12 / FREQUENCY
-STEPS = 30
+STEPS = 24
 SOURCE_OHM = 50.0
 
 
