@@ -13,7 +13,8 @@ Vrange range 0 pulse(0 {vdd} 3.2u 100p 100p 1 2)
 Rrange range low_range 1k
 
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
-.options klu
+* Hold reltol at 1e-3, because at 1e-4 the RF model's charge nodes stall the cold start-up in sub-ps steps.
+.options klu reltol=1e-3
 
 .control
 set num_threads=1

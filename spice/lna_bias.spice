@@ -2,8 +2,8 @@
 .subckt lna_bias vb1 vb2 vb3 vdd vss
 
 * mirror ratios in PMOS fingers, each output against core_fingers
-.param core_fingers=54
-.param m1_mirror_fingers=129 m2_mirror_fingers=80 m3_mirror_fingers=118
+.param core_fingers=48
+.param m1_mirror_fingers=115 m2_mirror_fingers=71 m3_mirror_fingers=105
 
 * constant-gm pair, K = 8 in unit cells
 * Each cell draws its own channel length, which moves a 0.15 um device by about 1.7 mV, so the pair is split into many cells.
@@ -47,9 +47,9 @@ XRCASCODE cascode_gate nbias vss rppd w=4u l=10.6u b=0 $ 700 Ohm, about 60 mV at
 XMC1 nbias cascode_gate pair_drain1 vss sg13_lv_nmos w=100u l=0.3u ng=10 $ 1/16 of MC2, holds MN1 about 30 mV under MN2's VDS so MN1 stays saturated at ff_125C_0v9
 XMC2 pbias cascode_gate pair_drain2 vss sg13_lv_nmos w=1600u l=0.3u ng=160 $ 0.3 um keeps its threshold 70 mV under the pair's at every process corner, wide for a low VGS
 
-* core PMOS at 1.6 uA a finger at tt, so VSG stays at 0.42 V at ss_125C_0v9_rbcs and MC2 keeps its margin at 0.9 V
+* core PMOS at 1.8 uA a finger at tt, the most fingers that fit the mirror row, so MC2 keeps its margin at 0.9 V
 * Keep PMOS fingers at 10 um or less. Fingers of 30 um raise the threshold by 80 mV and the core runs out of headroom at 0.9 V.
-XMP1 cascode_gate pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ 54 fingers of 10 um
+XMP1 cascode_gate pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ 48 fingers of 10 um
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ matches MP1
 
 * start-up

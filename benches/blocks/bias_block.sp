@@ -1,4 +1,5 @@
 Bias block bench
+.include $ROOT/spice/lna_bias.spice
 
 * supply ramp through the rail, bias cell fed through a current probe
 Vsupply supply 0 PWL(0 0 10u {vdd})
