@@ -165,3 +165,86 @@ Strap count against capacitance
    to s1 went only from 73 to 70 fF), because most of the drain-source
    coupling is in the kit cell's own interleaved Metal1 and Metal2 strips,
    about 8.7 fF per cell of 6 x 5 um. Two columns are used.
+
+RF model
+--------
+
+Noise figure over budget at the hot corners on the RF model
+   With M1 to Mb on the kit's RF model (eight to ten RF cells each), the
+   noise figure on the schematic was 4.50 dB at ss_125C_0v9 and 4.51 dB at
+   ff_125C_0v9 against 4.3 dB wanted. The noise shares bench put 0.75 of
+   F - 1 (1.76) in stage two, and 0.25 of it in the loss of L2 alone, whose
+   0.86 nH tank had a parallel resistance of only 308 Ohm. L2 is now 1.62 nH
+   (about 580 Ohm), and the tap is smaller (Cc2 0.46 pF, Ct 0.62 pF), so the
+   gain to M3's gate rose by about 3 dB rather than 6 dB. The hot noise
+   figure fell to 3.86 dB on the schematic, and P1dB stayed at -18 dBm or
+   better.
+
+Shallow input match on the extracted core
+   The first extraction gave S11 of -9.8 to -10.9 dB. Each extracted finger
+   carries the RF model's fixed gate resistance in parallel with every other
+   finger, so about 5 Ohm of real input resistance left the match, and the
+   extracted gate capacitance moved its centre. Ls went from 0.5 to 0.9 nH
+   and Lg from 2.0 to 2.2 nH, which gives S11 of -14.9 dB or better at every
+   corner on the extracted core.
+
+Tanks low on the extracted core
+   The d2 and d3 tanks peaked at 5.36 to 5.40 GHz at the slow corners and
+   5.71 to 5.76 GHz at the fast ones. L2 went to 1.62 nH and Lout to 2.2 nH,
+   which centres both between the cap corners.
+
+Block bench transients too slow on the RF model
+   The gain block's stepped-tone and range-toggle transients took sub-ps
+   steps with the RF devices and did not finish in 15 minutes. The p1db and
+   function rows cover both, so the gain block bench keeps its operating
+   point, tank and band sweeps only.
+
+Row transients too slow on the extracted core
+   On the extracted core one transient step cost about 100 ms with the
+   default solver, and the p1db bench took about 20 minutes a corner. KLU
+   cuts that about three times, so every transient bench sets it. The p1db
+   bench now steps from -30 dBm in 24 steps at a step limit of 8.8 ps, and
+   the function bench's tone bursts are 8 ns long with the last 4 ns read.
+
+Cold start-up stalled on the RF model
+   At the -40 C corners the startup bench never finished. The bias core
+   starts at the end of the supply ramp there, and the RF model's
+   non-quasi-static charge nodes then forced sub-ps steps at reltol 1e-4,
+   which the plain model did not. The startup, power and function benches
+   set reltol to 1e-3, and the extracted start-up at ss_m40C_0v9 then ran in
+   15 s.
+
+Mirror row wider than its place in the drawn bias
+   The bias cell with 435 mirror fingers of 10 um did not fit west of the
+   vdd2 decoupling. Every mirror PMOS was scaled by 0.89 (core 48 fingers,
+   outputs 115, 71 and 105), which keeps each ratio within 0.3 %. MC2 then
+   keeps 31.9 mV and MN2 37.9 mV at their worst corners.
+
+Bias spread with mismatch
+   The 5 and 20 um pair had about 5.6 mV of offset against 60 mV across the
+   core resistor, so the core current had a sigma of 9.5 %. Each instance
+   draws its own channel length as well, about 1.7 mV for a 0.15 um device,
+   so one wider device barely helps. The pair is now K = 8 in 16 and 16 unit
+   cells, and each replica is two 10 um cells, which took the sigma of the
+   copies' supply current from 0.67 to 0.19 mA in the bias block bench.
+
+Pair out of saturation with 3 um cascodes
+   MN2 sat 11 mV under VDSsat at tt and 86 mV under at ff_125C_0v9, and the
+   3 um threshold moved with process unlike the 0.15 um pair's. The
+   cascodes are now 0.3 um long, and XRCASCODE lifts their gates by about
+   60 mV at tt, a drop that rises with temperature like VDSsat.
+
+Bias bench copies at fixed drain voltages
+   Node x held at 0.35 V read M3's current 17 % low, because x sits at
+   0.57 V at tt. The bias block bench now carries the rails, the coils and
+   Ma copies, and XRSOURCE1 copies the loss of Ls. The bench's coil values
+   must be kept equal to those of haclna.
+
+Whole-circuit transient unmeasured on the extracted core
+   The function bench ramps the supply and then reads three 8 ns tone
+   bursts at a step limit of 1 ns. At reltol 1e-3 the step control gives
+   only about 6 samples a period in the bursts, and the tone measurement
+   needs 8, so the bench gives no figure. At reltol 1e-4 the cold start-up
+   stalls (see above), and trtol of 1 ran past 12 minutes a corner. The
+   rows function_typical and function stand on ``signoff/pending`` until the
+   bench samples its bursts finely without a fine step over its whole 3.3 us.
