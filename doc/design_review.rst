@@ -4,14 +4,19 @@ Design review
 The plan of haclna was reviewed before any design work by reviewers who had
 no part in it. They worked concrete cases through it by hand and with small
 numerical models of its nodes. The table keeps each fault that they could
-show, with its fix and the run that now covers it. Cases 9 and 10 came from a
-second reading of the plan and the specification.
+show, with its fix and the run that now covers it. Cases 9 to 13 came from a
+second review, after the first circuit was built, of the RF devices and the
+drawn core. Cases 14 and 15 came from a reading of the specification's
+crossing corners.
 
-Unless a line says otherwise, every figure comes from the schematic in one
-``signoff run signoff/haclna.toml`` on this tree, over the four locked corners
-and the four crossing corners of the configuration (tt_27C_1v2, ss_125C_0v9,
-ss_m40C_0v9, ff_m40C_1v32, ss_125C_0v9_rbcs, ff_125C_0v9, ff_m40C_1v32_rwcs,
-ss_m40C_1v32).
+Figures in cases 1 to 8, 14 and 15 come from the schematic of the first
+circuit on the plain MOS model, in one ``signoff run signoff/haclna.toml``
+over the four locked corners and the four crossing corners (tt_27C_1v2,
+ss_125C_0v9, ss_m40C_0v9, ff_m40C_1v32, ss_125C_0v9_rbcs, ff_125C_0v9,
+ff_m40C_1v32_rwcs, ss_m40C_1v32). They are kept as the record of that run.
+Figures in cases 9 to 13 come from the extracted core, in the
+``signoff run`` of both configurations that ``.ci/run`` made on 2026-12-24,
+unless a line names a block bench on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -102,15 +107,65 @@ ss_m40C_1v32).
        everywhere (least 5.0 mA at ss_m40C_0v9). The bias block bench, with
        a 1 us ramp in a copy run outside CI, settled within 0.33 us.
    * - 9
+     - ss_125C_0v9 and ff_125C_0v9, high range, extracted. On the RF model
+       the noise figure rises towards 4.9 to 5.5 dB once gate capacitance and
+       Cin's bottom plate are added.
+     - high
+     - Cin's top plate faces M1's gate. The d2 tank has a 1.62 nH coil and a
+       smaller tap, so stage two's share of F - 1 fell. The rows of M1, M2
+       and M3 cells were drawn, and the coils set on the extracted netlist.
+     - noise bench, row nf, on the extracted core. The worst is 3.97 dB at
+       ss_125C_0v9 (target 4.5). The noise shares bench prints each block's
+       share of F - 1 on the schematic. At ss_125C_0v9 and 5.7 GHz, with F - 1
+       of 1.79, M1 takes 0.46, M3 0.26, M2 0.26, Lg 0.22, L2 0.19 and Ma 0.17.
+       At ff_125C_0v9, with 1.77, M1 takes 0.43, M3 0.40, Lg 0.22 and M2 0.22.
+   * - 10
+     - ss_m40C_0v9 and ss_125C_0v9, gain step, extracted. Finger by finger
+       the step falls towards 4.4 to 4.5 dB at the slow corners.
+     - high
+     - The M3 cells face the Ma and Mb column across one node x track. Ma
+       and Mb alternate with a dummy at each end. Lout (2.2 nH) is centred on
+       the extracted d3 tank.
+     - ac bench, rows gain_step and gain_step_mismatch, on the extracted
+       core. The step is 5.74 to 6.93 dB over every corner, and 6.14 to
+       6.68 dB over the 30 seeds at tt_27C_1v2.
+   * - 11
+     - Every corner once the core is drawn. Row benches probed inner devices
+       and nets, which extraction renames, so ngspice stops.
+     - high
+     - Row benches read only the amplifier's ports and haclna_core's own
+       nets. Node x, the gain to M3's gate and the branch currents moved to
+       the block benches, which run on the schematic.
+     - Every row bench on the extracted core gives its figures (ac, noise,
+       stability, p1db, power, startup). The function bench runs but gives
+       no figure, for a reason of step control that is listed on
+       ``signoff/pending``.
+   * - 12
+     - Faults once the core is drawn. A fault that patches only spice/
+       changes nothing that is simulated.
+     - medium
+     - no_mb_gate_bypass patches spice/lna_gain.spice and haclna/layout.py
+       together, and its build remakes the GDS.
+     - faults check of signoff/haclna.toml, which passes: without XCmb the
+       gain_step row fails on the extracted core. The layout fault open_via
+       fails LVS in signoff/haclna_core.toml.
+   * - 13
+     - The analog configuration had no locked limits of its own.
+     - medium
+     - signoff/haclna_core.limits.toml is a copy of the locked file, and
+       signoff/haclna_core.toml includes it.
+     - ``signoff run signoff/haclna_core.toml``: zero DRC markers, an LVS
+       match, and core_gain met at the four corners.
+   * - 14
      - The extracted layout never reaches the benches, so the binding rows
        are judged on the schematic alone, and the estimated wire loads would
        be counted twice once extraction is added.
      - high
-     - Not built yet. When haclna_core is drawn, a configuration of kind
-       analog holds the same rows on the extracted core, and the estimated
-       loads move from haclna_core to a schematic-only wrapper.
-     - Listed on ``signoff/pending`` (drawn_core, analog_configuration).
-   * - 10
+     - haclna_core is drawn and extracted. The estimated wire loads left
+       haclna_core, and every row of signoff/haclna.toml runs on the
+       extracted core.
+     - Every row bench on the extracted core, see cases 9 to 13.
+   * - 15
      - ss_125C_0v9 with resistors at bcs. M3's overdrive rises by about
        1.25 against the wcs case and can push it into triode.
      - medium

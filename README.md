@@ -28,25 +28,32 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/haclna.toml` on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the gain step with mismatch over 30 fixed seeds at tt_27C_1v2. The core is not drawn yet, so no figure comes from an extracted layout, and the model rows are not measured.
+Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 26.8 | 22.5 | ss_m40C_0v9 | schematic |
-| Gain step (dB) | 4.5 to 7.5 | 5.57 to 6.01 | 5.01 | ss_m40C_0v9 | schematic |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 5.30 to 6.19 | 5.30 | tt_27C_1v2, sample 12 | schematic |
-| Noise figure, high range (dB) | at most 5.0 | 2.44 | 3.44 | ff_125C_0v9 | schematic |
-| S11, both ranges (dB) | at most -8 | -18.1 | -14.6 | ss_m40C_0v9 | schematic |
-| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.2 | ff_m40C_1v32_rwcs | schematic |
-| Supply power, both ranges (mW) | at most 14 | 10.7 to 10.9 | 10.9 | tt_27C_1v2 (its only corner) | schematic |
-| Rollett k, 1 to 20 GHz | above 1 | 204 | 128 | ff_125C_0v9 | schematic |
-| Supply current after start-up (mA) | at least 2 | 8.94 | 5.04 | ss_m40C_0v9 | schematic |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.8 | 23.0 | ss_m40C_0v9 | schematic |
+| Gain, high range (dB) | at least 10 | 27.6 | 20.7 | ss_m40C_0v9 | extracted |
+| Gain, high range, analog configuration (dB) | at least 10 | 27.6 | 20.7 | ss_m40C_0v9 | extracted |
+| Gain step (dB) | 4.5 to 7.5 | 6.27 to 6.57 | 5.74 to 6.93 | ss_125C_0v9, ff_m40C_1v32 | extracted |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.14 to 6.68 over 30 seeds | 6.14 to 6.68 | tt_27C_1v2, samples 15 and 21 | extracted |
+| Noise figure, high range (dB) | at most 5.0 | 2.65 | 3.97 | ss_125C_0v9 | extracted |
+| S11, both ranges (dB) | at most -8 | -16.2 to -15.7 | -15.0 | ss_m40C_0v9 | extracted |
+| Input P1dB, low range (dBm) | at least -22 | -16 | -17.5 | ff_125C_0v9 | extracted |
+| Supply power, both ranges (mW) | at most 14 | 11.1 to 11.2 | 11.2 | tt_27C_1v2 | extracted |
+| Supply power with mismatch (mW) | at most 14 | 10.5 to 11.6 over 30 seeds | 11.6 | tt_27C_1v2, sample 21 | extracted |
+| Rollett k, 1 to 20 GHz | above 1 | 86.9 to 237 | 75.4 | ff_m40C_1v32 | extracted |
+| Supply current after start-up (mA) | at least 2 | 9.22 | 5.05 | ss_m40C_0v9 | extracted |
+| Whole-circuit gain in a transient, typical (dB) | at least 10 | not measured | | | extracted, no figure (see signoff/pending) |
+| Whole-circuit gain in a transient (dB) | at least 10 | not measured | | | extracted, no figure (see signoff/pending) |
 | Model against transistors (dB) | at most 1 | not measured | | | model, not built |
 | IIP3, low range, stretch (dBm) | at least -10 | not measured | | | model, not built |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.44 | | | schematic |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.65 | 2.65 | tt_27C_1v2 | extracted |
 
-Open items are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Open items are listed in `signoff/pending`, which CI prints.
+
+![Drawn haclna_core, 347 by 346 um](doc/layout.png)
+
+The core is 347 by 346 um. The input stage sits on the west edge with M1's source track under the s1 port, the cascode row in the north-west, the gain stage on the east edge with Ma and Mb alternating in one column against the M3 column, and the bias generator in the south-west. The 20 pF of MIM decoupling on vdd1 and vdd2 forms the rails.
 
 ## Running it
 
@@ -55,6 +62,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 and the sign-of
 On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
+
+which builds the gm/ID tables and the drawn core (`make layout`, about 90 s) and runs both configurations, `signoff/haclna.toml` (every row on the extracted core) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 20 minutes on 8 cores. `make crossings` runs the block benches on the schematic at the four crossing corners (doc/crossings.rst).
 
 and the tests of the measurement code with
 
@@ -68,7 +77,7 @@ and the tests of the measurement code with
 |---|---|
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
 | benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function) and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the layout script (layout.py with pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`) and the rule script (rules.py, `make rules`) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the crossings record and the layout plot |
