@@ -245,6 +245,10 @@ Whole-circuit transient unmeasured on the extracted core
    bursts at a step limit of 1 ns. At reltol 1e-3 the step control gives
    only about 6 samples a period in the bursts, and the tone measurement
    needs 8, so the bench gives no figure. At reltol 1e-4 the cold start-up
-   stalls (see above), and trtol of 1 ran past 12 minutes a corner. The
-   rows function_typical and function stand on ``signoff/pending`` until the
-   bench samples its bursts finely without a fine step over its whole 3.3 us.
+   stalls (see above), and trtol of 1 ran past 12 minutes a corner. A third
+   try forced time points inside the bursts only, with one PULSE source a
+   burst at a period of a sixteenth of the tone (delay at the burst start,
+   365 pulses), and it did not finish within 5 minutes at tt_27C_1v2 (run
+   outside CI, no figure). The rows function_typical and function stand on
+   ``signoff/pending`` until the bench samples its bursts finely without a
+   fine step over its whole 3.3 us.
