@@ -14,6 +14,15 @@ Rmix rfout 0 1k
 Vrange range 0 pulse(0 {vdd} 3.1u 100p 100p 100n 1)
 Rrange range low_range 1k
 
+* Step control for the bursts, connected to nothing else. The tone is too small
+* against the bias charges for reltol to resolve it, and 1 ns steps alias it. A
+* 1 V sine at twice the tone on its own 1 pF, on only during each burst, holds
+* the steps near 15 a tone period there; the marker's corners are breakpoints
+* that cut the step at each burst start, before it can alias the pacing sine.
+Vmark mark 0 pwl(0 0 3.091u 0 3.09101u 1 3.1u 1 3.10001u 0 3.191u 0 3.19101u 1 3.2u 1 3.20001u 0 3.301u 0 3.30101u 1)
+Bpace pace 0 V = v(mark)*sin(4*pi*f0*time)
+Cpace pace 0 1p
+
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Hold reltol at 1e-3, because at 1e-4 the RF model's charge nodes stall the cold start-up in sub-ps steps.
 .options klu reltol=1e-3
