@@ -22,7 +22,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(src) v(rfout)
-tran 4.386p 50.53n 0 8.772p
+tran 4.386p 44.22n 0 8.772p
 wrdata tone.txt v(src) v(rfout)
 .endc
 .end
