@@ -1,0 +1,82 @@
+// haclna behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Same pins as haclna. low_range above vdd/2 selects the low range's parameters.
+module haclna_va(rfin, rfout, low_range, vdd, vss);
+    inout rfin, rfout, low_range, vdd, vss;
+    electrical rfin, rfout, low_range, vdd, vss;
+    electrical g, m;
+
+    branch (rfin, g) b_in;     // rin in series with lin
+    branch (m, vss) b_lm;      // interstage inductor
+    branch (rfout, vss) b_lo;  // output inductor
+
+    // high range
+    parameter real rin_hi = 50 from (0:inf);       // input resistance (Ohm)
+    parameter real lin_hi = 1e-9 from (0:inf);     // input series inductance (H)
+    parameter real cin_hi = 0.78e-12 from (0:inf); // input series capacitance (F)
+    parameter real gm_hi = 0.1 from [0:inf);       // transconductance from v(g) (S)
+    parameter real fm_hi = 5.7e9 from (0:inf);     // interstage resonance (Hz)
+    parameter real qm_hi = 3 from (0:inf);         // interstage quality
+    parameter real ro_hi = 300 from (0:inf);       // output resistance (Ohm)
+    parameter real lo_hi = 2e-9 from (0:inf);      // output inductance (H)
+    parameter real co_hi = 0.2e-12 from [0:inf);   // output capacitance (F)
+    parameter real a3_hi = 0 from (-inf:0];        // third-order term of the gm (1/V^2)
+    parameter real ino_hi = 0 from [0:inf);        // output noise current density (A^2/Hz)
+
+    // low range
+    parameter real rin_lo = 50 from (0:inf);
+    parameter real lin_lo = 1e-9 from (0:inf);
+    parameter real cin_lo = 0.78e-12 from (0:inf);
+    parameter real gm_lo = 0.05 from [0:inf);
+    parameter real fm_lo = 5.7e9 from (0:inf);
+    parameter real qm_lo = 3 from (0:inf);
+    parameter real ro_lo = 300 from (0:inf);
+    parameter real lo_lo = 2e-9 from (0:inf);
+    parameter real co_lo = 0.2e-12 from [0:inf);
+    parameter real a3_lo = 0 from (-inf:0];
+    parameter real ino_lo = 0 from [0:inf);
+
+    parameter real idd = 9e-3 from [0:inf);        // supply current (A)
+    parameter real vswitch = 0.02 from (0:inf);    // width of the range threshold (V)
+
+    real sel, rin, lin, cin, gm, a3, lm, cm, ro, lo, co, ino, vg;
+
+    analog begin
+        // 0 in the high range, 1 in the low range, smooth about vdd/2
+        sel = 0.5 * (1 + tanh((V(low_range, vss) - 0.5 * V(vdd, vss)) / vswitch));
+        rin = rin_hi + sel * (rin_lo - rin_hi);
+        lin = lin_hi + sel * (lin_lo - lin_hi);
+        cin = cin_hi + sel * (cin_lo - cin_hi);
+        gm = gm_hi + sel * (gm_lo - gm_hi);
+        a3 = a3_hi + sel * (a3_lo - a3_hi);
+        lm = 1 / (2 * `M_PI * (fm_hi + sel * (fm_lo - fm_hi)) * (qm_hi + sel * (qm_lo - qm_hi)));
+        cm = (qm_hi + sel * (qm_lo - qm_hi)) / (2 * `M_PI * (fm_hi + sel * (fm_lo - fm_hi)));
+        ro = ro_hi + sel * (ro_lo - ro_hi);
+        lo = lo_hi + sel * (lo_lo - lo_hi);
+        co = co_hi + sel * (co_lo - co_hi);
+        ino = ino_hi + sel * (ino_lo - ino_hi);
+
+        // input: series R, L and C
+        // rin is noiseless, because the fitted ino carries all the added noise
+        V(b_in) <+ rin * I(b_in) + lin * ddt(I(b_in));
+        I(g, vss) <+ cin * ddt(V(g, vss));
+
+        // first transconductance with its third-order term, into the unit interstage tank
+        vg = V(g, vss);
+        I(m, vss) <+ -gm * (vg + a3 * vg * vg * vg);
+        I(m, vss) <+ V(m, vss) + cm * ddt(V(m, vss));
+        V(b_lm) <+ lm * ddt(I(b_lm));
+
+        // output transconductance of 1 S into the output tank, with the added noise
+        I(rfout, vss) <+ -V(m, vss);
+        I(rfout, vss) <+ V(rfout, vss) / ro + co * ddt(V(rfout, vss));
+        V(b_lo) <+ lo * ddt(I(b_lo));
+        I(rfout, vss) <+ white_noise(ino, "added");
+
+        // supply
+        I(vdd, vss) <+ idd;
+    end
+endmodule
