@@ -5,12 +5,21 @@ WORKERS ?= 4
 
 .PHONY: all gmid test rules signoff crossings clean
 
-all: gmid layout
+all: gmid layout model
 
 gmid: build/gmid/nmos.csv
 
 build/gmid/nmos.csv: haclna/gmid.py haclna/kit.py
 	$(PYTHON) -m haclna.gmid --out build/gmid --workers $(WORKERS)
+
+# behavioural model, compiled for ngspice
+.PHONY: model
+
+model: build/model/haclna.osdi
+
+build/model/haclna.osdi: model/haclna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core
 .PHONY: layout layout-plot
@@ -46,6 +55,26 @@ crossings:
 	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
 	done
 	cat build/crossings.log
+
+# curves and S-parameters of the extracted core, outside CI
+.PHONY: plots touchstone
+
+PLOT_CORNERS = tt_27C_1v2 ss_m40C_0v9 ff_m40C_1v32
+SPEC_CORNERS = tt_27C_1v2 ss_125C_0v9 ss_m40C_0v9 ff_m40C_1v32
+empty :=
+space := $(empty) $(empty)
+comma := ,
+commas = $(subst $(space),$(comma),$(strip $(1)))
+
+# The first plot corner is the typical one, where stability and p1db run.
+plots: build/gds/haclna_core.gds
+	signoff sim signoff/haclna.toml curves --corner $(call commas,$(PLOT_CORNERS)) -j 3 --out build/signoff/plots.curves
+	signoff sim signoff/haclna.toml stability p1db --corner $(firstword $(PLOT_CORNERS)) -j 2 --out build/signoff/plots.typical
+	$(PYTHON) -m haclna.plots --curves build/signoff/plots.curves --typical build/signoff/plots.typical --out doc $(PLOT_CORNERS)
+
+touchstone: build/gds/haclna_core.gds
+	signoff sim signoff/haclna.toml sparams --corner $(call commas,$(SPEC_CORNERS) $(CROSSINGS)) -j 3 --out build/signoff/touchstone
+	$(PYTHON) -m haclna.touchstone build/signoff/touchstone build/touchstone $(SPEC_CORNERS) $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -242,13 +242,60 @@ Bias bench copies at fixed drain voltages
 
 Whole-circuit transient unmeasured on the extracted core
    The function bench ramps the supply and then reads three 8 ns tone
-   bursts at a step limit of 1 ns. At reltol 1e-3 the step control gives
-   only about 6 samples a period in the bursts, and the tone measurement
-   needs 8, so the bench gives no figure. At reltol 1e-4 the cold start-up
-   stalls (see above), and trtol of 1 ran past 12 minutes a corner. A third
-   try forced time points inside the bursts only, with one PULSE source a
-   burst at a period of a sixteenth of the tone (delay at the burst start,
-   365 pulses), and it did not finish within 5 minutes at tt_27C_1v2 (run
-   outside CI, no figure). The rows function_typical and function stand on
-   ``signoff/pending`` until the bench samples its bursts finely without a
-   fine step over its whole 3.3 us.
+   bursts at a step limit of 1 ns. At reltol 1e-3 the step control gave
+   only 6 samples in 22 periods of a burst, because the -40 dBm tone is too
+   small against the bias charges to set the step, and 1 ns steps alias it.
+   At reltol 1e-4 the cold start-up stalls (see above), and trtol of 1 ran
+   past 12 minutes a corner. A third try forced time points inside the
+   bursts with one PULSE source a burst at a sixteenth of the tone period,
+   and it did not finish within 5 minutes at tt_27C_1v2. The fourth try
+   holds the bursts' steps with a pacing network that is connected to
+   nothing else: a 1 V sine at twice the tone on its own 1 pF, switched on
+   only during the bursts by a PWL marker, whose corners are breakpoints
+   that cut the step at each burst start before it can alias the sine. A
+   sine at the tone itself gave 7.3 samples a period, and the third burst
+   6 in 22 periods, because its first steps aliased the sine. At twice the tone the
+   bench gives about 15 samples a period and reads 27.7 dB high, 21.4 dB
+   low and 27.7 dB high again at tt_27C_1v2 on the extracted core, in
+   2 min 39 s (``signoff sim signoff/haclna.toml function --corner
+   tt_27C_1v2``).
+
+Model fit of the input reactance lost its capacitor
+   The first fit of Zin solved for lin and 1/cin together, columns that
+   differ in scale by about 1e21, and the least-squares solver dropped the
+   smaller one as rank deficient. Both columns are now scaled to order one
+   about the mean frequency.
+
+Model noise counted the mixer load twice
+   The first noise fit gave back 1.41 to 1.83 times the output noise of a
+   model with a known card. The bench's 1 kOhm mixer load adds its own
+   thermal noise to the transistors' F - 1, and again to the model's. The
+   fit now takes 4kT/1 kOhm at the corner's temperature out of ino.
+
+Stepped tone read before its tanks settled
+   The model bench's first stepped tone jumped 14 dB from its small-signal
+   step and read each 12-period step over its last 6 periods. The loaded Q
+   of about 7 gives the tanks a time constant of 0.4 ns, so a step read
+   after a large jump came out low, and the gain seemed to rise by 0.1 to
+   0.3 dB before it fell. A least-squares cubic over those steps came out
+   nearly linear, with an IIP3 of -1.2 dBm against a P1dB of -16 dBm at
+   tt_27C_1v2. The first step now lasts 24 periods, the later ones rise by
+   3 to 6 dB, and each is read over its last 3 periods. The third-order
+   term is the cubic that compresses by 1 dB where the stepped tone does,
+   so the model's P1dB is that of the extracted core and its IIP3 lies
+   9.6 dB above it, as for every cubic. A model simulated with a known a3
+   now gives it back within 0.2 %.
+
+P1dB reference taken from an unsettled step
+   The p1db bench's first step starts the tanks from rest and read about
+   0.5 dB low, which pulled the small-signal reference (the mean of the
+   first three steps) 0.2 dB down and moved the P1dB about 0.3 dB up. The
+   post script now skips the first step, and the sweep ends at -10 dBm in
+   21 steps, which still reaches 5 dB of compression at tt_27C_1v2.
+
+High-range stepped tone stalled at the default charge tolerance
+   The model bench's stepped tone in the high range had not reached 2.5 ns
+   after 1.7 CPU minutes at reltol 1e-4, where the low range took 12 s. The
+   bench's transistor decks set chgtol to 1e-11, which ran the high range's
+   2.5 ns in 13 s, and the step limit of 20 points a period then sets the
+   accuracy.
