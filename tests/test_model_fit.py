@@ -195,6 +195,15 @@ def test_fit_third_order_refuses_expansion():
         fit_third_order(source, output, p, 5.7e9)
 
 
+def test_fit_third_order_reads_a_stage_short_of_its_compression_point():
+    # a cubic that the top step compresses by about 0.6 dB
+    p = range_of(CARD, "lo")
+    a3 = compressing_a3(p) / 4
+    source, output = third_order_steps(a3, p, [0, 1, 2, 3, 4])
+    assert -20 * np.log10((output[-1] / source[-1]) / (output[0] / source[0])) < 1
+    assert fit_third_order(source, output, p, 5.7e9)["a3"] == pytest.approx(a3, rel=1e-9)
+
+
 def test_fit_third_order_refuses_a_linear_stage():
     p = range_of(CARD, "lo")
     source, output = third_order_steps(0.0, p, [0, 1, 2, 3, 4])

@@ -12,6 +12,8 @@ LOAD_OHM = 1e3
 LOAD_FARAD = 200e-15
 NOISE_KELVIN = 290.0
 
+LEAST_COMPRESSION_DB = 0.2
+
 RANGE_PARAMETERS = ("rin", "lin", "cin", "gm", "fm", "qm", "ro", "lo", "co", "a3", "ino")
 
 
@@ -203,7 +205,9 @@ def fit_third_order(source_amplitude, output_amplitude, p, frequency, compressio
     over that of the smallest step (amplitude A0) is r, and
     1 - r = 3/4 |a3| (A^2 - r A0^2). That line is read between the two steps
     around the compression point, so a cubic gives back its own a3, and a
-    circuit gets the cubic through its own 1 dB compression point.
+    circuit gets the cubic through its own 1 dB compression point. A stage
+    that the steps compress by less gets the cubic through its most
+    compressed step.
     """
     source = _check(source_amplitude, "source amplitude").astype(float)
     output = _check(output_amplitude, "output amplitude", source.shape).astype(float)
@@ -223,8 +227,14 @@ def fit_third_order(source_amplitude, output_amplitude, p, frequency, compressio
     y = 1 - ratio
     target = 1 - 10 ** (-compression_db / 20)
     beyond = np.flatnonzero(y >= target)
+
+    # Take the cubic through the most compressed step when none reaches the point,
+    # as long as that step is compressed by a readable amount.
     if beyond.size == 0:
-        raise FitError(f"the gain never falls by {compression_db:g} dB (at most {-20 * math.log10(ratio.min()):.3f} dB)")
+        most = int(np.argmax(y))
+        if y[most] < 1 - 10 ** (-LEAST_COMPRESSION_DB / 20) or x[most] <= 0:
+            raise FitError(f"the gain falls by {-20 * math.log10(ratio.min()):.3f} dB at most, too little to read a third-order term")
+        return {"a3": -y[most] / (0.75 * x[most])}
     index = beyond[0]
     if index < 2:
         raise FitError("the second step is already compressed, so the steps are too coarse to read")
