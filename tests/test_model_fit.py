@@ -77,6 +77,15 @@ def test_fit_gives_back_the_third_order_terms(simulated):
         assert got[f"a3_{suffix}"] == pytest.approx(CARD[f"a3_{suffix}"], rel=0.02)
 
 
+def test_stepped_tone_rises_for_a_stage_that_compresses_late(osdi, tmp_path):
+    # a tenth of the low range's a3 compresses by 1 dB only 10 dB higher
+    card = dict(CARD, a3_lo=CARD["a3_lo"] / 10)
+    tone = bench.stepped_tone(tmp_path, "tone_low", decks.model_device(osdi, card), 1.2, True, bench.MODEL_OPTIONS)
+    assert (tmp_path / "tone_low_up8db").is_dir()
+    got = fit_third_order(tone["tone_source"], tone["tone_output"], range_of(card, "lo"), 5.7e9)
+    assert got["a3"] == pytest.approx(card["a3_lo"], rel=0.02)
+
+
 def test_model_gain_matches_its_equations(simulated):
     for suffix in ("hi", "lo"):
         p = range_of(CARD, suffix)

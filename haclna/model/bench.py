@@ -16,6 +16,8 @@ OSDI = ROOT / "build" / "model" / "haclna.osdi"
 SOURCE = ROOT / "model" / "haclna.va"
 RANGES = (("hi", "high", False), ("lo", "low", True))
 BAND = (5.6e9, 5.8e9)
+RAISES = 2
+RAISE_DB = 8.0
 # Solve the transistors with KLU, several times faster on the extracted core. Raise the charge
 # tolerance, because at the default the high range's stepped tone crawled (2.5 ns unfinished after
 # 1.7 CPU minutes, against 13 s); the step limit of 20 points a period then sets the accuracy.
@@ -32,6 +34,23 @@ def check_model():
         raise decks.SimulationError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
+def stepped_tone(folder, name, device, vdd, low_range, options):
+    """The stepped tone, run again up to twice, 8 dB higher each time, while it stops short of 1 dB.
+
+    A circuit whose gain has fallen, under a fault for example, compresses
+    at a higher input; the first run's steps are those of a sound circuit.
+    """
+    for attempt in range(RAISES + 1):
+        raise_db = RAISE_DB * attempt
+        where = decks.run(folder, name if attempt == 0 else f"{name}_up{raise_db:g}db",
+                          decks.tone_deck(device, vdd, low_range, options, raise_db))
+        tone = decks.read_tone(where, low_range, raise_db)
+        ratio = (tone["tone_output"] / tone["tone_source"]) / (tone["tone_output"][0] / tone["tone_source"][0])
+        if -20 * np.log10(ratio.min()) >= 1.0:
+            break
+    return tone
+
+
 def simulate(folder, prefix, device, vdd, options):
     """Run the ac, noise and stepped-tone decks on one device; return the data of each range."""
     where = decks.run(folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
@@ -40,8 +59,7 @@ def simulate(folder, prefix, device, vdd, options):
         measured = decks.read_ac(where, name)
         noise = decks.run(folder, f"{prefix}_noise_{name}", decks.noise_deck(device, vdd, low))
         measured.update(decks.read_noise(noise))
-        tone = decks.run(folder, f"{prefix}_tone_{name}", decks.tone_deck(device, vdd, low, options))
-        measured.update(decks.read_tone(tone, low))
+        measured.update(stepped_tone(folder, f"{prefix}_tone_{name}", device, vdd, low, options))
         data[suffix] = measured
     return data
 

@@ -106,7 +106,7 @@ def noise_deck(device, vdd, low_range):
     return _deck("model bench: noise", device, vdd, body, control)
 
 
-def tone_levels_dbm(low_range):
+def tone_levels_dbm(low_range, raise_db=0.0):
     """Available source powers of the stepped tone, small-signal first.
 
     The first step lies 14 dB under the compression point, where the cubic
@@ -114,7 +114,7 @@ def tone_levels_dbm(low_range):
     none ends far from settled, and the last three bracket the 1 dB
     compression point of each range at every corner.
     """
-    top = -14.0 if low_range else -18.0
+    top = (-14.0 if low_range else -18.0) + raise_db
     return [top - 16.0, top - 10.0, top - 6.0, top - 3.0, top]
 
 
@@ -131,9 +131,9 @@ def amplitude_of_dbm(dbm):
     return float(np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)))
 
 
-def tone_deck(device, vdd, low_range, options=""):
+def tone_deck(device, vdd, low_range, options="", raise_db=0.0):
     """Stepped tone at 5.7 GHz, starting from the operating point."""
-    levels = tone_levels_dbm(low_range)
+    levels = tone_levels_dbm(low_range, raise_db)
     corners = []
     for (start, stop), dbm in zip(step_times(len(levels)), levels):
         amplitude = amplitude_of_dbm(dbm)
@@ -241,9 +241,9 @@ def read_noise(where):
     return {"noise_frequency": table["frequency"], "noise_excess": factor - 1}
 
 
-def read_tone(where, low_range):
+def read_tone(where, low_range, raise_db=0.0):
     """Source and output amplitudes of each step, from its last periods."""
-    steps = step_times(len(tone_levels_dbm(low_range)))
+    steps = step_times(len(tone_levels_dbm(low_range, raise_db)))
     table = read_table(Path(where) / "tone.txt", ["time", "v(src)", "v(rfout)"])
     if table["time"][-1] < steps[-1][1] * 0.99999:
         raise SimulationError(f"{where}: the transient stops at {table['time'][-1]:.4e} s")
