@@ -28,13 +28,14 @@ from haclna.spiceio import SimulatorOutputError
 
 ROOT = Path(__file__).resolve().parents[1]
 KELVIN = 300.15  # ngspice's default 27 C
+TOP_DBM = -14.5
 
 # a card near the amplifier's own, with the two ranges unlike each other
 CARD = {
     "rin_hi": 48.0, "lin_hi": 1.2e-9, "cin_hi": 0.45e-12, "gm_hi": 0.08, "fm_hi": 5.8e9, "qm_hi": 2.5,
-    "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -150.0, "ino_hi": 4e-23,
+    "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -190.0, "ino_hi": 4e-23,
     "rin_lo": 52.0, "lin_lo": 1.1e-9, "cin_lo": 0.5e-12, "gm_lo": 0.04, "fm_lo": 5.6e9, "qm_lo": 2.0,
-    "ro_lo": 380.0, "lo_lo": 2.1e-9, "co_lo": 0.16e-12, "a3_lo": -80.0, "ino_lo": 2e-23,
+    "ro_lo": 380.0, "lo_lo": 2.1e-9, "co_lo": 0.16e-12, "a3_lo": -55.0, "ino_lo": 2e-23,
     "idd": 9e-3,
 }
 
@@ -80,10 +81,17 @@ def test_fit_gives_back_the_third_order_terms(simulated):
 def test_stepped_tone_rises_for_a_stage_that_compresses_late(osdi, tmp_path):
     # a tenth of the low range's a3 compresses by 1 dB only 10 dB higher
     card = dict(CARD, a3_lo=CARD["a3_lo"] / 10)
-    tone = bench.stepped_tone(tmp_path, "tone_low", decks.model_device(osdi, card), 1.2, True, bench.MODEL_OPTIONS)
+    tone = bench.stepped_tone(tmp_path, "tone_low", decks.model_device(osdi, card), 1.2, True, TOP_DBM, bench.MODEL_OPTIONS)
     assert (tmp_path / "tone_low_up8db").is_dir()
     got = fit_third_order(tone["tone_source"], tone["tone_output"], range_of(card, "lo"), 5.7e9)
     assert got["a3"] == pytest.approx(card["a3_lo"], rel=0.02)
+
+
+def test_first_top_follows_the_gain():
+    # 4.6 dBm less 21.6 dB, plus 3.5 dB, to the nearest half dB; 6 dB less gain starts 6 dB higher
+    assert bench.first_top_dbm(21.6, True) == -13.5
+    assert bench.first_top_dbm(15.6, True) == -7.5
+    assert bench.first_top_dbm(27.7, False) == -18.0
 
 
 def test_model_gain_matches_its_equations(simulated):
@@ -167,7 +175,7 @@ def test_fit_input_refuses_a_falling_reactance():
 
 
 def third_order_steps(a3, p, order):
-    source = np.array([decks.amplitude_of_dbm(dbm) for dbm in decks.tone_levels_dbm(True)])[order]
+    source = np.array([decks.amplitude_of_dbm(dbm) for dbm in decks.tone_levels_dbm(TOP_DBM)])[order]
     gate = abs(gate_transfer(p, 5.7e9)) * source
     output = 7.0 * (gate + 0.75 * a3 * gate**3)
     return source, output
@@ -175,7 +183,7 @@ def third_order_steps(a3, p, order):
 
 def compressing_a3(p):
     # compresses by 1 dB between the third and fourth steps
-    top = decks.amplitude_of_dbm(decks.tone_levels_dbm(True)[3]) * abs(gate_transfer(p, 5.7e9))
+    top = decks.amplitude_of_dbm(decks.tone_levels_dbm(TOP_DBM)[3]) * abs(gate_transfer(p, 5.7e9))
     return -0.15 / (0.75 * top**2)
 
 
@@ -270,7 +278,7 @@ def test_truncated_tone_fails(tmp_path):
     table = np.column_stack([time, np.sin(2 * np.pi * decks.TONE_HZ * time), np.sin(2 * np.pi * decks.TONE_HZ * time)])
     np.savetxt(source / "tone.txt", table, header="time v(src) v(rfout)", comments="")
     with pytest.raises(decks.SimulationError):
-        decks.read_tone(source, low_range=True)
+        decks.read_tone(source, TOP_DBM)
 
 
 def test_missing_supply_current_fails(tmp_path):

@@ -34,17 +34,29 @@ def check_model():
         raise decks.SimulationError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
-def stepped_tone(folder, name, device, vdd, low_range, options):
+def first_top_dbm(gain_db, low_range):
+    """Top of the first stepped tone, from the small-signal gain at 5.7 GHz.
+
+    The extracted core's P1dB plus its gain lies between 1.7 and 7.5 dBm
+    over the corners in the low range, and is 6.2 dBm in the high range at
+    tt_27C_1v2. The top lies 3.5 dB above the middle of that spread, so the
+    steps bracket the P1dB at every corner.
+    """
+    output_p1db_dbm = 4.6 if low_range else 6.2
+    return round(2 * (output_p1db_dbm - gain_db + 3.5)) / 2
+
+
+def stepped_tone(folder, name, device, vdd, low_range, top_dbm, options):
     """The stepped tone, run again up to twice, 8 dB higher each time, while it stops short of 1 dB.
 
-    A circuit whose gain has fallen, under a fault for example, compresses
-    at a higher input; the first run's steps are those of a sound circuit.
+    A circuit that compresses later than its gain points to, under a fault
+    for example, then still gets its third-order term.
     """
     for attempt in range(RAISES + 1):
-        raise_db = RAISE_DB * attempt
-        where = decks.run(folder, name if attempt == 0 else f"{name}_up{raise_db:g}db",
-                          decks.tone_deck(device, vdd, low_range, options, raise_db))
-        tone = decks.read_tone(where, low_range, raise_db)
+        top = top_dbm + RAISE_DB * attempt
+        where = decks.run(folder, name if attempt == 0 else f"{name}_up{RAISE_DB * attempt:g}db",
+                          decks.tone_deck(device, vdd, low_range, top, options))
+        tone = decks.read_tone(where, top)
         ratio = (tone["tone_output"] / tone["tone_source"]) / (tone["tone_output"][0] / tone["tone_source"][0])
         if -20 * np.log10(ratio.min()) >= 1.0:
             break
@@ -59,7 +71,8 @@ def simulate(folder, prefix, device, vdd, options):
         measured = decks.read_ac(where, name)
         noise = decks.run(folder, f"{prefix}_noise_{name}", decks.noise_deck(device, vdd, low))
         measured.update(decks.read_noise(noise))
-        measured.update(stepped_tone(folder, f"{prefix}_tone_{name}", device, vdd, low, options))
+        top = first_top_dbm(gain_at(measured, decks.TONE_HZ), low)
+        measured.update(stepped_tone(folder, f"{prefix}_tone_{name}", device, vdd, low, top, options))
         data[suffix] = measured
     return data
 

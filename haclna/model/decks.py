@@ -106,16 +106,14 @@ def noise_deck(device, vdd, low_range):
     return _deck("model bench: noise", device, vdd, body, control)
 
 
-def tone_levels_dbm(low_range, raise_db=0.0):
+def tone_levels_dbm(top_dbm):
     """Available source powers of the stepped tone, small-signal first.
 
-    The first step lies 14 dB under the compression point, where the cubic
-    compresses by under 0.05 dB. The steps then rise by 3 to 6 dB, so that
-    none ends far from settled, and the last three bracket the 1 dB
-    compression point of each range at every corner.
+    The first step lies 16 dB under the top, where a cubic that compresses by
+    1 dB near the top compresses by under 0.05 dB. The steps then rise by 3 to
+    6 dB, so that none ends far from settled.
     """
-    top = (-14.0 if low_range else -18.0) + raise_db
-    return [top - 16.0, top - 10.0, top - 6.0, top - 3.0, top]
+    return [top_dbm - 16.0, top_dbm - 10.0, top_dbm - 6.0, top_dbm - 3.0, top_dbm]
 
 
 def step_times(count):
@@ -131,9 +129,9 @@ def amplitude_of_dbm(dbm):
     return float(np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)))
 
 
-def tone_deck(device, vdd, low_range, options="", raise_db=0.0):
-    """Stepped tone at 5.7 GHz, starting from the operating point."""
-    levels = tone_levels_dbm(low_range, raise_db)
+def tone_deck(device, vdd, low_range, top_dbm, options=""):
+    """Stepped tone at 5.7 GHz up to top_dbm, starting from the operating point."""
+    levels = tone_levels_dbm(top_dbm)
     corners = []
     for (start, stop), dbm in zip(step_times(len(levels)), levels):
         amplitude = amplitude_of_dbm(dbm)
@@ -241,9 +239,9 @@ def read_noise(where):
     return {"noise_frequency": table["frequency"], "noise_excess": factor - 1}
 
 
-def read_tone(where, low_range, raise_db=0.0):
+def read_tone(where, top_dbm):
     """Source and output amplitudes of each step, from its last periods."""
-    steps = step_times(len(tone_levels_dbm(low_range, raise_db)))
+    steps = step_times(len(tone_levels_dbm(top_dbm)))
     table = read_table(Path(where) / "tone.txt", ["time", "v(src)", "v(rfout)"])
     if table["time"][-1] < steps[-1][1] * 0.99999:
         raise SimulationError(f"{where}: the transient stops at {table['time'][-1]:.4e} s")

@@ -32,8 +32,9 @@ def main():
     # run the same low-range stepped tone on the model
     print("speed: running the stepped tone on the model", flush=True)
     device = decks.model_device(bench.OSDI, card)
-    where = decks.run(folder, "model_tone_low", decks.tone_deck(device, vdd, True, bench.MODEL_OPTIONS))
-    decks.read_tone(where, True)
+    top = bench.first_top_dbm(bench.gain_at(measured["lo"], decks.TONE_HZ), True)
+    where = decks.run(folder, "model_tone_low", decks.tone_deck(device, vdd, True, top, bench.MODEL_OPTIONS))
+    decks.read_tone(where, top)
 
     transistors = cpu_seconds(folder / "transistors_tone_low")
     model = cpu_seconds(where)
