@@ -290,12 +290,14 @@ P1dB reference taken from an unsettled step
    The p1db bench's first step starts the tanks from rest and read about
    0.5 dB low, which pulled the small-signal reference (the mean of the
    first three steps) 0.2 dB down and moved the P1dB about 0.3 dB up. The
-   post script now skips the first step, and the sweep ends at -10 dBm in
-   21 steps, which still reaches 5 dB of compression at tt_27C_1v2.
+   post script now skips the first step. To keep CI within its time, the
+   sweep rises in 2 dB steps from -31 to -9 dBm (12 steps, about half the
+   time of the 24 steps of 1 dB). The highest P1dB of the corners,
+   -10.8 dBm at ss_m40C_0v9, lies inside it.
 
 High-range stepped tone stalled at the default charge tolerance
    The model bench's stepped tone in the high range had not reached 2.5 ns
    after 1.7 CPU minutes at reltol 1e-4, where the low range took 12 s. The
    bench's transistor decks set chgtol to 1e-11, which ran the high range's
-   2.5 ns in 13 s, and the step limit of 20 points a period then sets the
+   2.5 ns in 13 s, and the step limit of 16 points a period then sets the
    accuracy.

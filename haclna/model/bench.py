@@ -20,7 +20,7 @@ RAISES = 2
 RAISE_DB = 8.0
 # Solve the transistors with KLU, several times faster on the extracted core. Raise the charge
 # tolerance, because at the default the high range's stepped tone crawled (2.5 ns unfinished after
-# 1.7 CPU minutes, against 13 s); the step limit of 20 points a period then sets the accuracy.
+# 1.7 CPU minutes, against 13 s); the step limit of 16 points a period then sets the accuracy.
 TRANSISTOR_OPTIONS = "klu chgtol=1e-11"
 # the model is small, so it runs at a tight tolerance
 MODEL_OPTIONS = "reltol=1e-6"

@@ -148,7 +148,7 @@ def tone_deck(device, vdd, low_range, top_dbm, options=""):
     stop = step_times(len(levels))[-1][1] + 2e-12
     control = [
         "save v(src) v(rfout)",
-        f"tran {0.025 / TONE_HZ:.6g} {stop:.10g} 0 {0.05 / TONE_HZ:.6g}",
+        f"tran {1 / (32 * TONE_HZ):.6g} {stop:.10g} 0 {1 / (16 * TONE_HZ):.6g}",
         "wrdata tone.txt v(src) v(rfout)",
     ]
     return _deck("model bench: stepped tone", device, vdd, body, control, options)

@@ -11,8 +11,7 @@ from haclna.spiceio import SimulatorOutputError, read_table
 
 FREQUENCY = 5.7e9
 DWELL = 12 / FREQUENCY
-STEPS = 21
-START_DBM = -30
+STEPS = 12
 SOURCE_OHM = 50.0
 
 
