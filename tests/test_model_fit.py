@@ -33,7 +33,7 @@ TOP_DBM = -14.5
 # a card near the amplifier's own, with the two ranges unlike each other
 CARD = {
     "rin_hi": 48.0, "lin_hi": 1.2e-9, "cin_hi": 0.45e-12, "gm_hi": 0.08, "fm_hi": 5.8e9, "qm_hi": 2.5,
-    "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -190.0, "ino_hi": 4e-23,
+    "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -170.0, "ino_hi": 4e-23,
     "rin_lo": 52.0, "lin_lo": 1.1e-9, "cin_lo": 0.5e-12, "gm_lo": 0.04, "fm_lo": 5.6e9, "qm_lo": 2.0,
     "ro_lo": 380.0, "lo_lo": 2.1e-9, "co_lo": 0.16e-12, "a3_lo": -55.0, "ino_lo": 2e-23,
     "idd": 9e-3,
@@ -88,10 +88,10 @@ def test_stepped_tone_rises_for_a_stage_that_compresses_late(osdi, tmp_path):
 
 
 def test_first_top_follows_the_gain():
-    # 4.6 dBm less 21.6 dB, plus 3.5 dB, to the nearest half dB; 6 dB less gain starts 6 dB higher
-    assert bench.first_top_dbm(21.6, True) == -13.5
-    assert bench.first_top_dbm(15.6, True) == -7.5
-    assert bench.first_top_dbm(27.7, False) == -18.0
+    # 4 dBm less 21.6 dB, plus 5 dB, to the nearest half dB; 6 dB less gain starts 6 dB higher
+    assert bench.first_top_dbm(21.6, True) == -12.5
+    assert bench.first_top_dbm(15.6, True) == -6.5
+    assert bench.first_top_dbm(27.7, False) == -16.5
 
 
 def test_model_gain_matches_its_equations(simulated):
@@ -192,6 +192,14 @@ def test_fit_third_order_in_either_order(order):
     p = range_of(CARD, "lo")
     a3 = compressing_a3(p)
     source, output = third_order_steps(a3, p, order)
+    assert fit_third_order(source, output, p, 5.7e9)["a3"] == pytest.approx(a3, rel=1e-9)
+
+
+def test_fit_third_order_reads_a_point_below_the_second_step():
+    p = range_of(CARD, "lo")
+    second = decks.amplitude_of_dbm(decks.tone_levels_dbm(TOP_DBM)[1]) * abs(gate_transfer(p, 5.7e9))
+    a3 = -0.15 / (0.75 * second**2)
+    source, output = third_order_steps(a3, p, [0, 1, 2])
     assert fit_third_order(source, output, p, 5.7e9)["a3"] == pytest.approx(a3, rel=1e-9)
 
 

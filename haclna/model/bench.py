@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,13 +38,13 @@ def check_model():
 def first_top_dbm(gain_db, low_range):
     """Top of the first stepped tone, from the small-signal gain at 5.7 GHz.
 
-    The extracted core's P1dB plus its gain lies between 1.7 and 7.5 dBm
-    over the corners in the low range, and is 6.2 dBm in the high range at
-    tt_27C_1v2. The top lies 3.5 dB above the middle of that spread, so the
-    steps bracket the P1dB at every corner.
+    The extracted core's P1dB plus its gain spreads over about 8 dB across
+    the corners, 0.4 to 7.6 dBm in the low range and 2.2 to about 10 dBm in
+    the high range. The top lies 5 dB above the middle of that spread, so the
+    last four steps bracket the P1dB at every corner.
     """
-    output_p1db_dbm = 4.6 if low_range else 6.2
-    return round(2 * (output_p1db_dbm - gain_db + 3.5)) / 2
+    output_p1db_dbm = 4.0 if low_range else 6.0
+    return round(2 * (output_p1db_dbm - gain_db + 5.0)) / 2
 
 
 def stepped_tone(folder, name, device, vdd, low_range, top_dbm, options):
@@ -67,13 +68,20 @@ def simulate(folder, prefix, device, vdd, options):
     """Run the ac, noise and stepped-tone decks on one device; return the data of each range."""
     where = decks.run(folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
     data = {"idd": decks.read_supply_current(where)}
-    for suffix, name, low in RANGES:
+
+    def one_range(name, low):
         measured = decks.read_ac(where, name)
         noise = decks.run(folder, f"{prefix}_noise_{name}", decks.noise_deck(device, vdd, low))
         measured.update(decks.read_noise(noise))
         top = first_top_dbm(gain_at(measured, decks.TONE_HZ), low)
         measured.update(stepped_tone(folder, f"{prefix}_tone_{name}", device, vdd, low, top, options))
-        data[suffix] = measured
+        return measured
+
+    # Run the two ranges side by side, one ngspice each, to halve the bench's time.
+    with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
+        futures = {suffix: pool.submit(one_range, name, low) for suffix, name, low in RANGES}
+    for suffix, future in futures.items():
+        data[suffix] = future.result()
     return data
 
 

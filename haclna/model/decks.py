@@ -1,6 +1,6 @@
 """Decks of the model bench, and readers of what they write."""
 
-import resource
+import os
 import subprocess
 from pathlib import Path
 
@@ -176,15 +176,16 @@ def run(folder, name, deck):
     where.mkdir(parents=True, exist_ok=True)
     print(f"running {name}", flush=True)
     (where / "deck.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Wait for this child alone, so that its CPU time stays its own while another deck runs.
     with open(where / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (where / "cpu_seconds.txt").write_text(f"{cpu:.3f}\n")
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    (where / "cpu_seconds.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     text = (where / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {where / 'deck.sp'}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {where / 'deck.sp'}")
     for mark in ("Error", "error:", "Simulation interrupted", "doAnalyses: TRAN:  Timestep too small"):
         if mark in text:
             line = next(line for line in text.splitlines() if mark in line)
@@ -193,10 +194,6 @@ def run(folder, name, deck):
 
 
 # ---- readers ----
-
-def _column(table, name):
-    return table[name]
-
 
 def read_supply_current(where):
     """The supply current printed by the ac deck, in A."""

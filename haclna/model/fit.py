@@ -104,44 +104,37 @@ def iip3_dbm(p, frequency):
 
 # ---- the fit, one equation at a time ----
 
-def fit_input(frequency, zin):
-    """rin, lin and cin from Zin by linear least squares.
-
-    Re Zin = rin, and Im Zin = w lin - (1 / cin) / w is linear in lin and 1 / cin.
-    """
-    frequency = _frequency(frequency)
-    zin = _check(zin, "zin", frequency.shape).astype(complex)
+def _real_and_reactive(frequency, value):
+    """Mean real part of value, and a and b of Im value = a w - b / w, by least squares."""
     w = 2 * np.pi * frequency
     w0 = float(np.mean(w))
-    rin = float(np.mean(zin.real))
-    # columns scaled to order one, or the solver drops the smaller one
+
+    # Scale the columns to order one, or the solver drops the smaller one.
     matrix = np.column_stack([w / w0, -w0 / w])
-    (reactance_l, reactance_c), *_ = np.linalg.lstsq(matrix, zin.imag, rcond=None)
-    lin, elastance = reactance_l / w0, reactance_c * w0
+    (rising, falling), *_ = np.linalg.lstsq(matrix, value.imag, rcond=None)
+    return float(np.mean(value.real)), float(rising / w0), float(falling * w0)
+
+
+def fit_input(frequency, zin):
+    """rin, lin and cin from Zin: Re Zin = rin and Im Zin = w lin - (1 / cin) / w."""
+    frequency = _frequency(frequency)
+    zin = _check(zin, "zin", frequency.shape).astype(complex)
+    rin, lin, elastance = _real_and_reactive(frequency, zin)
     if rin <= 0 or lin <= 0 or elastance <= 0:
         raise FitError(f"Zin is not a series R, L and C here (rin {rin:.4g}, lin {lin:.4g}, 1/cin {elastance:.4g})")
-    return {"rin": rin, "lin": float(lin), "cin": float(1 / elastance)}
+    return {"rin": rin, "lin": lin, "cin": 1 / elastance}
 
 
 def fit_output(frequency, zout):
-    """ro, lo and co from the output impedance by linear least squares.
-
-    Yo = 1 / ro + j (w co - (1 / lo) / w).
-    """
+    """ro, lo and co from the output impedance: Yo = 1 / ro + j (w co - (1 / lo) / w)."""
     frequency = _frequency(frequency)
     zout = _check(zout, "zout", frequency.shape).astype(complex)
     if np.any(zout == 0):
         raise FitError("zout is zero")
-    y = 1 / zout
-    w = 2 * np.pi * frequency
-    w0 = float(np.mean(w))
-    conductance = float(np.mean(y.real))
-    matrix = np.column_stack([w / w0, -w0 / w])
-    (susceptance_c, susceptance_l), *_ = np.linalg.lstsq(matrix, y.imag, rcond=None)
-    co, inverse_lo = susceptance_c / w0, susceptance_l * w0
+    conductance, co, inverse_lo = _real_and_reactive(frequency, 1 / zout)
     if conductance <= 0 or inverse_lo <= 0 or co < 0:
         raise FitError(f"Zout is not a parallel R, L and C here (1/ro {conductance:.4g}, co {co:.4g}, 1/lo {inverse_lo:.4g})")
-    return {"ro": 1 / conductance, "lo": float(1 / inverse_lo), "co": float(co)}
+    return {"ro": 1 / conductance, "lo": 1 / inverse_lo, "co": co}
 
 
 def fit_gain(frequency, gain, p, band=(5.6e9, 5.8e9), band_weight=4.0):
@@ -236,8 +229,6 @@ def fit_third_order(source_amplitude, output_amplitude, p, frequency, compressio
             raise FitError(f"the gain falls by {-20 * math.log10(ratio.min()):.3f} dB at most, too little to read a third-order term")
         return {"a3": -y[most] / (0.75 * x[most])}
     index = beyond[0]
-    if index < 2:
-        raise FitError("the second step is already compressed, so the steps are too coarse to read")
 
     # read the line between the steps on either side
     share = (target - y[index - 1]) / (y[index] - y[index - 1])
