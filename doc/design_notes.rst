@@ -301,3 +301,27 @@ High-range stepped tone stalled at the default charge tolerance
    bench's transistor decks set chgtol to 1e-11, which ran the high range's
    2.5 ns in 13 s, and the step limit of 16 points a period then sets the
    accuracy.
+
+Model bench stopped on a circuit whose gain had fallen
+   The first stepped tone had fixed steps. Slips that cut the gain by 10 dB
+   or more (Cc2 a fifth of its size, Rl a seventh, M3's mirror miscounted)
+   moved the 1 dB point past the top step, or made the gain rise with
+   level, and the fit stopped without figures (runs by hand outside CI). At
+   the slow corners, with a P1dB up to -10.8 dBm, the steps stopped short
+   as well. The steps now start from the small-signal gain
+   that the ac sweep has just measured, their top 5 dB above the middle of
+   the corners' spread of P1dB plus gain. When they still stop short of
+   1 dB, the tone runs again 8 dB higher, up to twice, and a stage that
+   compresses by at least 0.2 dB but less than 1 dB gets the cubic through
+   its most compressed step. The planted model fault is a narrow core
+   resistor, which lowers every bias current and raises the noise figure
+   over 5 dB at the slow corners at 125 C.
+
+CI over its 30 minutes with the model
+   With the model bench at every corner and the model fault, a clean CI run
+   was still in its fault runs after 44 minutes, when it was stopped, and
+   took 29 min 8 s after a first trim. The p1db bench
+   now steps by 2 dB, the model bench runs its two ranges side by side and
+   steps its tone at 16 points a period, and the model's noise row, which
+   the fault fails, is held at the two slow corners at 125 C, where the
+   extracted core's noise figure is highest.

@@ -28,7 +28,7 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 ## Results
 
-Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2.
+Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The [datasheet](doc/datasheet.rst) gives every row with its curves.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -38,32 +38,38 @@ Every row is judged on the extracted core: `signoff/haclna.toml` simulates the n
 | Gain step with mismatch (dB) | 4.5 to 7.5 | 6.14 to 6.68 over 30 seeds | 6.14 to 6.68 | tt_27C_1v2, samples 15 and 21 | extracted |
 | Noise figure, high range (dB) | at most 5.0 | 2.65 | 3.97 | ss_125C_0v9 | extracted |
 | S11, both ranges (dB) | at most -8 | -16.2 to -15.7 | -15.0 | ss_m40C_0v9 | extracted |
-| Input P1dB, low range (dBm) | at least -22 | -16 | -17.5 | ff_125C_0v9 | extracted |
+| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.9 | ff_125C_0v9 | extracted |
 | Supply power, both ranges (mW) | at most 14 | 11.1 to 11.2 | 11.2 | tt_27C_1v2 | extracted |
 | Supply power with mismatch (mW) | at most 14 | 10.5 to 11.6 over 30 seeds | 11.6 | tt_27C_1v2, sample 21 | extracted |
 | Rollett k, 1 to 20 GHz | above 1 | 86.9 to 237 | 75.4 | ff_m40C_1v32 | extracted |
 | Supply current after start-up (mA) | at least 2 | 9.22 | 5.05 | ss_m40C_0v9 | extracted |
-| Whole-circuit gain in a transient, typical (dB) | at least 10 | not measured | | | extracted, no figure (see signoff/pending) |
-| Whole-circuit gain in a transient (dB) | at least 10 | not measured | | | extracted, no figure (see signoff/pending) |
-| Model against transistors (dB) | at most 1 | not measured | | | model, not built |
-| IIP3, low range, stretch (dBm) | at least -10 | not measured | | | model, not built |
+| Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.7 | 27.7 | tt_27C_1v2 | extracted |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.2 | ss_m40C_0v9 | extracted |
+| Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.035 to 0.050 | 0.057 | ff_125C_0v9 | model against extracted |
+| IIP3, low range, stretch (dBm) | at least -10 | -7.4 | -9.5 | ff_125C_0v9 | model |
 | Noise figure at typical, stretch (dB) | at most 3.5 | 2.65 | 2.65 | tt_27C_1v2 | extracted |
+| Model gain, high range (dB) | at least 10 | 27.7 | 20.8 | ss_m40C_0v9 | model |
+| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.25 | ss_125C_0v9 | model |
 
-The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Open items are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints.
 
 ![Drawn haclna_core, 347 by 346 um](doc/layout.png)
 
 The core is 347 by 346 um. The input stage sits on the west edge with M1's source track under the s1 port, the cascode row in the north-west, the gain stage on the east edge with Ma and Mb alternating in one column against the M3 column, and the bias generator in the south-west. The 20 pF of MIM decoupling on vdd1 and vdd2 forms the rails.
 
+## Behavioural model
+
+`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, an output noise current and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac, noise and stepped-tone simulations of the extracted core and writes the fitted card into its run folder. The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range stepped tone on both: on 2026-12-24 it took 104.9 CPU seconds on the extracted transistors and 0.157 s on the model, a ratio of 668.
+
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 and the sign-off command `signoff`, which judges every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, OpenVAF, Python 3 and the sign-off command `signoff`, which judges every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables and the drawn core (`make layout`, about 90 s) and runs both configurations, `signoff/haclna.toml` (every row on the extracted core) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 20 minutes on 8 cores. `make crossings` runs the block benches on the schematic at the four crossing corners (doc/crossings.rst).
+which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 21 minutes on 8 cores. Outside CI, `make crossings` runs the block benches on the schematic at the four crossing corners (doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
@@ -76,8 +82,9 @@ and the tests of the measurement code with
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
-| benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function) and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the layout script (layout.py with pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`) and the rule script (rules.py, `make rules`) |
+| model/ | the Verilog-A model, haclna.va |
+| benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (layout.py with pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py) and the Touchstone writer (touchstone.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossings record and the layout plot |
+| doc/ | datasheet, design review table, design notes, the crossings record, the curves and the layout plot |
