@@ -26,7 +26,7 @@ build/model/haclna.osdi: model/haclna.va
 
 layout: build/gds/haclna_core.gds
 
-build/gds/haclna_core.gds: haclna/layout.py haclna/pcells.py $(wildcard spice/*.spice)
+build/gds/haclna_core.gds: $(wildcard haclna/layout/*.py) haclna/pcells.py $(wildcard spice/*.spice)
 	$(PYTHON) -m haclna.layout --out $@ --pcells build/pcells
 
 layout-plot: doc/layout.png

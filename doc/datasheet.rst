@@ -294,7 +294,7 @@ Layout
 
 .. figure:: layout.png
 
-   haclna_core, 347 by 346 um, drawn by haclna/layout.py.
+   haclna_core, 347 by 346 um, drawn by the layout script in haclna/layout.
 
 The input stage sits on the west edge, the cascode row in the north-west, the
 gain stage on the east edge with Ma and Mb alternating in one column against

@@ -144,7 +144,7 @@ unless a line names a block bench on the schematic.
      - Faults once the core is drawn. A fault that patches only spice/
        changes nothing that is simulated.
      - medium
-     - no_mb_gate_bypass patches spice/lna_gain.spice and haclna/layout.py
+     - no_mb_gate_bypass patches spice/lna_gain.spice and the layout script
        together, and its build remakes the GDS.
      - faults check of signoff/haclna.toml, which passes: without XCmb the
        gain_step row fails on the extracted core. The layout fault open_via

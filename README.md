@@ -84,7 +84,7 @@ and the tests of the measurement code with
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
 | model/ | the Verilog-A model, haclna.va |
 | benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (layout.py with pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py) and the Touchstone writer (touchstone.py) |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py) and the Touchstone writer (touchstone.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, the crossings record, the curves and the layout plot |
