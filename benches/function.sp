@@ -6,7 +6,7 @@ haclna whole-circuit transient with range changes
 * supply ramp, tone bursts, mixer load and range control
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rrail sup vdd 1
-Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.092u && time < 3.1u) || (time > 3.192u && time < 3.2u) || (time > 3.302u && time < 3.31u) ? 1 : 0)
+Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.096u && time < 3.1u) || (time > 3.196u && time < 3.2u) || (time > 3.306u && time < 3.31u) ? 1 : 0)
 Rs src rfin 50
 Xdut rfin rfout low_range vdd 0 haclna
 Cmix rfout 0 200f
@@ -15,11 +15,11 @@ Vrange range 0 pulse(0 {vdd} 3.1u 100p 100p 100n 1)
 Rrange range low_range 1k
 
 * Step control for the bursts, connected to nothing else. The tone is too small
-* against the bias charges for reltol to resolve it, and 1 ns steps alias it. A
+* against the bias charges for reltol to resolve it, and coarse steps alias it. A
 * 1 V sine at twice the tone on its own 1 pF, on only during each burst, holds
 * the steps near 15 a tone period there; the marker's corners are breakpoints
 * that cut the step at each burst start, before it can alias the pacing sine.
-Vmark mark 0 pwl(0 0 3.091u 0 3.09101u 1 3.1u 1 3.10001u 0 3.191u 0 3.19101u 1 3.2u 1 3.20001u 0 3.301u 0 3.30101u 1)
+Vmark mark 0 pwl(0 0 3.095u 0 3.09501u 1 3.1u 1 3.10001u 0 3.195u 0 3.19501u 1 3.2u 1 3.20001u 0 3.305u 0 3.30501u 1)
 Bpace pace 0 V = v(mark)*sin(4*pi*f0*time)
 Cpace pace 0 1p
 
@@ -32,7 +32,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(src) v(rfout)
-tran 1n 3.31u 0 1n
+tran 1n 3.31u 0 5n
 wrdata tone.txt v(src) v(rfout)
 .endc
 .end

@@ -10,11 +10,11 @@ from haclna.spiceio import read_table
 
 FREQUENCY = 5.7e9
 
-# last 4 ns of each 8 ns burst: high, low, then high 100 ns after the second toggle
+# last 2 ns of each 4 ns burst: high, low, then high 100 ns after the second toggle
 WINDOWS = {
-    "gain_first_high_db": (3.096e-6, 3.10e-6),
-    "gain_low_db": (3.196e-6, 3.20e-6),
-    "gain_high_db": (3.306e-6, 3.31e-6),
+    "gain_first_high_db": (3.098e-6, 3.10e-6),
+    "gain_low_db": (3.198e-6, 3.20e-6),
+    "gain_high_db": (3.308e-6, 3.31e-6),
 }
 
 

@@ -1,5 +1,6 @@
 """Input 1 dB compression point from the stepped-tone transient."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,24 +11,24 @@ from haclna.post import report, run_folder
 from haclna.spiceio import SimulatorOutputError, read_table
 
 FREQUENCY = 5.7e9
-DWELL = 12 / FREQUENCY
-STEPS = 12
+DWELL = 8 / FREQUENCY
+READ_PERIODS = 2
 SOURCE_OHM = 50.0
 
 
-def read_steps(path):
+def read_steps(path, steps):
     """Input power and gain of each step that the P1dB is read from."""
     table = read_table(path, ["time", "v(src)", "v(rfout)"])
-    if table["time"][-1] < STEPS * DWELL * 0.999:
-        raise SimulatorOutputError(f"{path}: the transient stops at {table['time'][-1]:.3e} s, short of {STEPS} steps")
+    if table["time"][-1] < steps * DWELL * 0.999:
+        raise SimulatorOutputError(f"{path}: the transient stops at {table['time'][-1]:.3e} s, short of {steps} steps")
     pin, gain = [], []
 
-    # Skip the first step, because it starts the tanks from rest and reads about 0.5 dB low.
-    for step in range(1, STEPS):
+    # Skip the first step, because it starts the tanks from rest.
+    for step in range(1, steps):
 
-        # read the last half of each step, after the tanks have settled
-        start = (step + 0.5) * DWELL
+        # read the last periods of each step
         stop = (step + 1) * DWELL
+        start = stop - READ_PERIODS / FREQUENCY
         source = rf.tone_amplitude(table["time"], table["v(src)"], FREQUENCY, start, stop)
         output = rf.tone_amplitude(table["time"], table["v(rfout)"], FREQUENCY, start, stop)
         pin.append(10 * np.log10(source**2 / (8 * SOURCE_OHM) / 1e-3))
@@ -35,11 +36,15 @@ def read_steps(path):
     return np.array(pin), np.array(gain)
 
 
-def main():
-    pin, gain = read_steps(Path(run_folder()) / "tone.txt")
-    report("p1db_dbm", rf.p1db_dbm(pin, gain))
-    report("gain_low_ss_db", float(np.mean(gain[:3])))
-    report("pin_last_dbm", pin[-1])
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--steps", type=int, required=True, help="steps of the tone, the first one included")
+    parser.add_argument("--range", choices=("low",), default="low", help="gain range of the tone")
+    args = parser.parse_args(argv)
+    pin, gain = read_steps(Path(run_folder()) / "tone.txt", args.steps)
+    report("p1db_dbm" if args.range == "low" else "p1db_lowest_dbm", rf.p1db_dbm(pin, gain))
+    report(f"gain_{args.range}_ss_db", float(np.mean(gain[:3])))
+    report(f"pin_last_{args.range}_dbm", pin[-1])
     return 0
 
 
