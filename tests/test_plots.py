@@ -12,8 +12,9 @@ from haclna.post import p1db as compression
 CORNERS = ["tt", "ss"]
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "haclna.limits.toml"
 
-# gain 20 dB, falling 0.5 dB a step from step 10, so 1 dB down at step 11 (-19 dBm)
-STEP_GAIN_DB = [20.0 - 0.5 * max(step - 6, 0) for step in range(compression.STEPS)]
+# gain 20 dB, falling 0.5 dB a step after step 4, so 1 dB down at step 6
+STEP_GAIN_DB = [20.0 - 0.5 * max(step - 4, 0) for step in range(compression.STEPS)]
+ONE_DB_STEP = 6
 
 
 def write_table(path, names, columns):
@@ -40,9 +41,11 @@ def write_runs(root):
         write_table(typical / "spec" / "stability" / "tt" / f"sparam_{label}.txt", names, [sweep] + pad[:2] + pad[2:] * 2 + pad[:2])
 
     # stepped tone as the p1db bench drives it, 32 samples a period
-    time = np.arange(compression.STEPS * 12 * 32 + 4) / (32 * compression.FREQUENCY)
+    periods = round(compression.DWELL * compression.FREQUENCY)
+    time = np.arange(compression.STEPS * periods * 32 + 4) / (32 * compression.FREQUENCY)
     step = np.minimum((time / compression.DWELL).astype(int), compression.STEPS - 1)
-    source = np.sqrt(400 * 10 ** ((-31 + 2 * step - 30) / 10)) * np.sin(2 * np.pi * compression.FREQUENCY * time)
+    level = compression.FIRST_DBM + compression.STEP_DB * step
+    source = np.sqrt(400 * 10 ** ((level - 30) / 10)) * np.sin(2 * np.pi * compression.FREQUENCY * time)
     output = 10 ** (np.array(STEP_GAIN_DB)[step] / 20) * source / 2
     write_table(typical / "spec" / "p1db" / "tt" / "tone.txt", ["time", "v(src)", "v(rfout)"], [time, source, output])
     return curves, typical
@@ -62,9 +65,10 @@ def test_compression_steps_give_their_power_and_gain(tmp_path):
     _, typical = write_runs(tmp_path)
     pin, gain, point = plots.read_compression(typical, "tt")
     # the first step starts the tanks from rest and is not read
-    assert pin == pytest.approx(np.arange(-29, -31 + 2 * compression.STEPS, 2), abs=1e-3)
+    levels = compression.FIRST_DBM + compression.STEP_DB * np.arange(1, compression.STEPS)
+    assert pin == pytest.approx(levels, abs=1e-3)
     assert gain == pytest.approx(STEP_GAIN_DB[1:], abs=1e-3)
-    assert point == pytest.approx(-15.0, abs=1e-2)
+    assert point == pytest.approx(compression.FIRST_DBM + compression.STEP_DB * ONE_DB_STEP, abs=1e-2)
 
 
 def test_stability_and_noise_figure_of_known_inputs(tmp_path):

@@ -15,8 +15,13 @@ DWELL = 8 / FREQUENCY
 READ_PERIODS = 2
 SOURCE_OHM = 50.0
 
+# steps of the bench's tone, the first one included: count, first level and rise (dBm, dB)
+STEPS = 9
+FIRST_DBM = -28.0
+STEP_DB = 2.5
 
-def read_steps(path, steps):
+
+def read_steps(path, steps=STEPS):
     """Input power and gain of each step that the P1dB is read from."""
     table = read_table(path, ["time", "v(src)", "v(rfout)"])
     if table["time"][-1] < steps * DWELL * 0.999:
@@ -38,10 +43,9 @@ def read_steps(path, steps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--steps", type=int, required=True, help="steps of the tone, the first one included")
     parser.add_argument("--range", choices=("low",), default="low", help="gain range of the tone")
     args = parser.parse_args(argv)
-    pin, gain = read_steps(Path(run_folder()) / "tone.txt", args.steps)
+    pin, gain = read_steps(Path(run_folder()) / "tone.txt")
     report("p1db_dbm" if args.range == "low" else "p1db_lowest_dbm", rf.p1db_dbm(pin, gain))
     report(f"gain_{args.range}_ss_db", float(np.mean(gain[:3])))
     report(f"pin_last_{args.range}_dbm", pin[-1])
