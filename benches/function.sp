@@ -6,7 +6,7 @@ haclna whole-circuit transient with range changes
 * supply ramp, tone bursts, mixer load and range control
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rrail sup vdd 1
-Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.096u && time < 3.1u) || (time > 3.196u && time < 3.2u) || (time > 3.306u && time < 3.31u) ? 1 : 0)
+Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.097u && time < 3.1u) || (time > 3.197u && time < 3.2u) || (time > 3.307u && time < 3.31u) ? 1 : 0)
 Rs src rfin 50
 Xdut rfin rfout low_range vdd 0 haclna
 Cmix rfout 0 200f
@@ -19,7 +19,7 @@ Rrange range low_range 1k
 * 1 V sine at twice the tone on its own 1 pF, on only during each burst, holds
 * the steps near 15 a tone period there; the marker's corners are breakpoints
 * that cut the step at each burst start, before it can alias the pacing sine.
-Vmark mark 0 pwl(0 0 3.095u 0 3.09501u 1 3.1u 1 3.10001u 0 3.195u 0 3.19501u 1 3.2u 1 3.20001u 0 3.305u 0 3.30501u 1)
+Vmark mark 0 pwl(0 0 3.0965u 0 3.09651u 1 3.1u 1 3.10001u 0 3.1965u 0 3.19651u 1 3.2u 1 3.20001u 0 3.3065u 0 3.30651u 1)
 Bpace pace 0 V = v(mark)*sin(4*pi*f0*time)
 Cpace pace 0 1p
 

@@ -19,7 +19,7 @@ Rrange range low_range 1k
 .control
 set num_threads=1
 save sup i(vsup)
-tran 1n 3.6u 0 5n
+tran 1n 3.6u 0 10n
 let pwr = -1000*v(sup)*i(vsup)
 
 meas tran power_high avg pwr from=3.0u to=3.2u

@@ -10,11 +10,11 @@ from haclna.spiceio import read_table
 
 FREQUENCY = 5.7e9
 
-# last 2 ns of each 4 ns burst: high, low, then high 100 ns after the second toggle
+# last 1.5 ns of each 3 ns burst: high, low, then high 100 ns after the second toggle
 WINDOWS = {
-    "gain_first_high_db": (3.098e-6, 3.10e-6),
-    "gain_low_db": (3.198e-6, 3.20e-6),
-    "gain_high_db": (3.308e-6, 3.31e-6),
+    "gain_first_high_db": (3.0985e-6, 3.10e-6),
+    "gain_low_db": (3.1985e-6, 3.20e-6),
+    "gain_high_db": (3.3085e-6, 3.31e-6),
 }
 
 
