@@ -325,3 +325,33 @@ CI over its 30 minutes with the model
    steps its tone at 16 points a period, and the model's noise row, which
    the fault fails, is held at the two slow corners at 125 C, where the
    extracted core's noise figure is highest.
+
+CI budget
+---------
+
+Each shortcut below was run once against the slower bench it replaces, at
+tt_27C_1v2 on the extracted core (``signoff sim signoff/haclna.toml BENCH
+--corner tt_27C_1v2``), and the seconds are those of the ngspice run.
+
+P1dB read high from short steps
+   The p1db bench took 283 s for 12 steps of 12 periods. With 3 dB steps of
+   6 periods the P1dB read -16.03 dBm, and with 2 dB steps of 6 periods
+   -15.84 dBm, against -16.68 dBm. A compressed step's output rises by less
+   than its drive, so its own settling error is smaller than that of the
+   small-signal steps, and the compression reads low. Steps of 8 periods,
+   read over their last 2, bring it back. The compressed steps took up to 90
+   time points a period, against the 20 that the step limit sets, and
+   trtol 40 halves that at a cost of 0.05 dB. At trtol 200 or reltol 1e-3
+   the top steps stopped with too small a time step. The bench now rises by
+   2.5 dB every 8 periods from -28 to -8 dBm and reads -16.69 dBm in 99 s.
+
+Function bench bursts
+   The bursts of 8 ns, read over their last 4 ns, and the 1 ns step limit of
+   the settling part took 167 s. Bursts of 3 ns read over their last 1.5 ns,
+   with a 5 ns step limit outside the bursts, read 27.62, 21.30 and 27.61 dB
+   against 27.69, 21.42 and 27.70 dB, in 44 s. The tanks are then 0.1 dB
+   short of settled, against a margin of more than 11 dB on the rows.
+
+Power bench step
+   A 10 ns step limit instead of 5 ns gives the same 11.067 and 11.184 mW in
+   10 s instead of 15 s.
