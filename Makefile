@@ -45,7 +45,7 @@ signoff: all
 	signoff run signoff/haclna_core.toml
 
 # block benches at the crossing corners, on the schematic, outside CI
-CROSSINGS = ss_m40C_1v32 ff_125C_0v9 ss_125C_0v9_rbcs ff_m40C_1v32_rwcs
+CROSSINGS = ss_m40C_1v32 ff_125C_0v9 ss_125C_0v9_rbcs ff_m40C_1v32_rwcs ss_m40C_0v9_pbcs
 
 crossings:
 	mkdir -p build
@@ -59,18 +59,24 @@ crossings:
 # curves and S-parameters of the extracted core, outside CI
 .PHONY: plots touchstone
 
-PLOT_CORNERS = tt_27C_1v2 ss_m40C_0v9 ff_m40C_1v32
+# Each plot shows the typical corner and the worst corner of its figure over the
+# configuration's corners, as the last sign-off run found them (doc/datasheet.rst).
+WORST = gain=ss_m40C_0v9 step=ss_125C_0v9,ff_m40C_1v32 nf=ss_125C_0v9 s11=ss_m40C_0v9 p1db=ff_125C_0v9 stability=ff_m40C_1v32
 SPEC_CORNERS = tt_27C_1v2 ss_125C_0v9 ss_m40C_0v9 ff_m40C_1v32
 empty :=
 space := $(empty) $(empty)
 comma := ,
 commas = $(subst $(space),$(comma),$(strip $(1)))
+worst_of = $(subst $(comma),$(space),$(patsubst $(1)=%,%,$(filter $(1)=%,$(WORST))))
+CURVE_CORNERS = $(sort tt_27C_1v2 $(foreach figure,gain step nf s11,$(call worst_of,$(figure))))
 
-# The first plot corner is the typical one, where stability and p1db run.
 plots: build/gds/haclna_core.gds
-	signoff sim signoff/haclna.toml curves --corner $(call commas,$(PLOT_CORNERS)) -j 3 --out build/signoff/plots.curves
-	signoff sim signoff/haclna.toml stability p1db --corner $(firstword $(PLOT_CORNERS)) -j 2 --out build/signoff/plots.typical
-	$(PYTHON) -m haclna.plots --curves build/signoff/plots.curves --typical build/signoff/plots.typical --out doc $(PLOT_CORNERS)
+	signoff sim signoff/haclna.toml curves --corner $(call commas,$(CURVE_CORNERS)) --samples 0 -j 3 --out build/signoff/plots.curves
+	signoff sim signoff/haclna.toml p1db --corner $(call worst_of,p1db) --samples 0 -j 1 --out build/signoff/plots.p1db
+	signoff sim signoff/haclna.toml stability --corner $(call worst_of,stability) --samples 0 -j 1 --out build/signoff/plots.stability
+	rm -rf build/signoff/plots.transients && mkdir -p build/signoff/plots.transients/spec
+	cp -r build/signoff/plots.p1db/spec/p1db build/signoff/plots.stability/spec/stability build/signoff/plots.transients/spec/
+	$(PYTHON) -m haclna.plots --curves build/signoff/plots.curves --transients build/signoff/plots.transients --out doc $(WORST)
 
 touchstone: build/gds/haclna_core.gds
 	signoff sim signoff/haclna.toml sparams --corner $(call commas,$(SPEC_CORNERS) $(CROSSINGS)) -j 3 --out build/signoff/touchstone

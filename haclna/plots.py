@@ -93,9 +93,10 @@ def save(figure, path):
     print(f"plots: wrote {path}", flush=True)
 
 
-def plot_gain(curves, limits, path):
+def plot_gain(curves, corners, limits, path):
     figure, axes = new_axes()
-    for index, (corner, data) in enumerate(curves.items()):
+    for index, corner in enumerate(corners):
+        data = curves[corner]
         for label in RANGES:
             axes.plot(data["frequency"] / 1e9, data[label]["gain_db"], STYLES[label], color=f"C{index}",
                       label=f"{corner}, {label} range")
@@ -107,9 +108,10 @@ def plot_gain(curves, limits, path):
     save(figure, path)
 
 
-def plot_step(curves, limits, path):
+def plot_step(curves, corners, limits, path):
     figure, axes = new_axes()
-    for index, (corner, data) in enumerate(curves.items()):
+    for index, corner in enumerate(corners):
+        data = curves[corner]
         axes.plot(data["frequency"] / 1e9, data["high"]["gain_db"] - data["low"]["gain_db"], color=f"C{index}",
                   label=corner)
     low, high = limits["gain_step"]
@@ -121,9 +123,10 @@ def plot_step(curves, limits, path):
     save(figure, path)
 
 
-def plot_noise_figure(curves, limits, path):
+def plot_noise_figure(curves, corners, limits, path):
     figure, axes = new_axes()
-    for index, (corner, data) in enumerate(curves.items()):
+    for index, corner in enumerate(corners):
+        data = curves[corner]
         axes.plot(data["frequency"] / 1e9, data["nf_db"], color=f"C{index}", label=corner)
     mark_band(axes, limits["nf"][1], f"limit, {limits['nf'][1]:g} dB")
     axes.set_xlabel("Frequency (GHz)")
@@ -133,9 +136,10 @@ def plot_noise_figure(curves, limits, path):
     save(figure, path)
 
 
-def plot_s11(curves, limits, path):
+def plot_s11(curves, corners, limits, path):
     figure, axes = new_axes()
-    for index, (corner, data) in enumerate(curves.items()):
+    for index, corner in enumerate(corners):
+        data = curves[corner]
         for label in RANGES:
             axes.plot(data["frequency"] / 1e9, data[label]["s11_db"], STYLES[label], color=f"C{index}",
                       label=f"{corner}, {label} range")
@@ -178,37 +182,57 @@ def plot_stability(corner, stability, limits, path):
     save(figure, path)
 
 
+def corner_lists(text):
+    """FIGURE=CORNER[,CORNER] pairs into a dict of lists."""
+    result = {}
+    for item in text:
+        name, _, corners = item.partition("=")
+        if not name or not corners:
+            raise SystemExit(f"plots: {item} is not FIGURE=CORNER[,CORNER]")
+        result[name] = corners.split(",")
+    return result
+
+
+FIGURES = ("gain", "step", "nf", "s11", "p1db", "stability")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--curves", type=Path, required=True, help="output folder of the curves bench's signoff sim")
-    parser.add_argument("--typical", type=Path, required=True, help="output folder of the stability and p1db benches")
+    parser.add_argument("--transients", type=Path, required=True, help="output folder of the stability and p1db benches")
     parser.add_argument("--limits", type=Path, default=Path("signoff/haclna.limits.toml"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
-    parser.add_argument("corners", nargs="+", help="corners of the curves, the typical one first")
+    parser.add_argument("--typical", default="tt_27C_1v2", help="corner drawn beside each worst one")
+    parser.add_argument("worst", nargs="+", help="worst corners of each figure, as FIGURE=CORNER[,CORNER] for " + ", ".join(FIGURES))
     arguments = parser.parse_args(argv)
-    typical = arguments.corners[0]
+    worst = corner_lists(arguments.worst)
+    missing = [name for name in FIGURES if name not in worst]
+    if missing:
+        raise SystemExit(f"plots: no worst corner given for {', '.join(missing)}")
+    drawn = {name: [arguments.typical] + [c for c in worst[name] if c != arguments.typical] for name in FIGURES}
 
     # Read every run before drawing anything
     try:
         limits = read_limits(arguments.limits)
         curves = {}
-        for corner in arguments.corners:
+        for corner in sorted({c for name in ("gain", "step", "nf", "s11") for c in drawn[name]}):
             print(f"plots: reading the curves at {corner}", flush=True)
             curves[corner] = read_curves(arguments.curves, corner)
-        print(f"plots: reading the p1db and stability runs at {typical}", flush=True)
-        pin, gain, point = read_compression(arguments.typical, typical)
-        stability = read_stability(arguments.typical, typical)
+        p1db_corner, stability_corner = worst["p1db"][0], worst["stability"][0]
+        print(f"plots: reading the p1db run at {p1db_corner} and the stability run at {stability_corner}", flush=True)
+        pin, gain, point = read_compression(arguments.transients, p1db_corner)
+        stability = read_stability(arguments.transients, stability_corner)
     except (SimulatorOutputError, ValueError) as error:
         raise SystemExit(f"plots: {error}") from None
 
     # Draw
     out = arguments.out
-    plot_gain(curves, limits, out / "gain.png")
-    plot_step(curves, limits, out / "gain_step.png")
-    plot_noise_figure(curves, limits, out / "noise_figure.png")
-    plot_s11(curves, limits, out / "s11.png")
-    plot_compression(typical, pin, gain, point, limits, out / "p1db.png")
-    plot_stability(typical, stability, limits, out / "stability.png")
+    plot_gain(curves, drawn["gain"], limits, out / "gain.png")
+    plot_step(curves, drawn["step"], limits, out / "gain_step.png")
+    plot_noise_figure(curves, drawn["nf"], limits, out / "noise_figure.png")
+    plot_s11(curves, drawn["s11"], limits, out / "s11.png")
+    plot_compression(p1db_corner, pin, gain, point, limits, out / "p1db.png")
+    plot_stability(stability_corner, stability, limits, out / "stability.png")
     return 0
 
 

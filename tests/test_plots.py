@@ -53,7 +53,9 @@ def write_runs(root):
 
 def arguments(root, out):
     curves, typical = root / "curves", root / "typical"
-    return ["--curves", str(curves), "--typical", str(typical), "--limits", str(LIMITS), "--out", str(out)] + CORNERS
+    worst = ["gain=ss", "step=ss", "nf=ss", "s11=ss,tt", "p1db=tt", "stability=tt"]
+    return ["--curves", str(curves), "--transients", str(typical), "--limits", str(LIMITS), "--out", str(out),
+            "--typical", "tt"] + worst
 
 
 def png_size(path):
@@ -97,6 +99,15 @@ def test_every_plot_is_drawn(tmp_path):
     names = sorted(path.name for path in out.iterdir())
     assert names == ["gain.png", "gain_step.png", "noise_figure.png", "p1db.png", "s11.png", "stability.png"]
     assert png_size(out / "gain.png") == (640, 400)
+
+
+def test_a_figure_without_its_worst_corner_fails(tmp_path):
+    write_runs(tmp_path)
+    out = tmp_path / "doc"
+    out.mkdir()
+    with pytest.raises(SystemExit, match="no worst corner given for nf"):
+        plots.main([item for item in arguments(tmp_path, out) if not item.startswith("nf=")])
+    assert list(out.iterdir()) == []
 
 
 @pytest.mark.parametrize("damage", ["missing noise", "garbled curve", "short curve", "cut tone", "missing sparam"])
