@@ -24,6 +24,8 @@ module haclna_va(rfin, rfout, low_range, vdd, vss);
     parameter real lo_hi = 2e-9 from (0:inf);      // output inductance (H)
     parameter real co_hi = 0.2e-12 from [0:inf);   // output capacitance (F)
     parameter real a3_hi = 0 from (-inf:0];        // third-order term of the gm (1/V^2)
+    parameter real eni_hi = 0 from [0:inf);        // input noise voltage density (V^2/Hz)
+    parameter real inm_hi = 0 from [0:inf);        // interstage noise current density (A^2/Hz)
     parameter real ino_hi = 0 from [0:inf);        // output noise current density (A^2/Hz)
 
     // low range
@@ -37,12 +39,14 @@ module haclna_va(rfin, rfout, low_range, vdd, vss);
     parameter real lo_lo = 2e-9 from (0:inf);
     parameter real co_lo = 0.2e-12 from [0:inf);
     parameter real a3_lo = 0 from (-inf:0];
+    parameter real eni_lo = 0 from [0:inf);
+    parameter real inm_lo = 0 from [0:inf);
     parameter real ino_lo = 0 from [0:inf);
 
     parameter real idd = 9e-3 from [0:inf);        // supply current (A)
     parameter real vswitch = 0.02 from (0:inf);    // width of the range threshold (V)
 
-    real sel, rin, lin, cin, gm, a3, lm, cm, ro, lo, co, ino, vg;
+    real sel, rin, lin, cin, gm, a3, lm, cm, ro, lo, co, eni, inm, ino, vg;
 
     analog begin
         // 0 in the high range, 1 in the low range, smooth about vdd/2
@@ -57,11 +61,14 @@ module haclna_va(rfin, rfout, low_range, vdd, vss);
         ro = ro_hi + sel * (ro_lo - ro_hi);
         lo = lo_hi + sel * (lo_lo - lo_hi);
         co = co_hi + sel * (co_lo - co_hi);
+        eni = eni_hi + sel * (eni_lo - eni_hi);
+        inm = inm_hi + sel * (inm_lo - inm_hi);
         ino = ino_hi + sel * (ino_lo - ino_hi);
 
         // input: series R, L and C
-        // rin is noiseless, because the fitted ino carries all the added noise
+        // rin is noiseless, because the three fitted sources carry all the added noise
         V(b_in) <+ rin * I(b_in) + lin * ddt(I(b_in));
+        V(b_in) <+ white_noise(eni, "input");
         I(g, vss) <+ cin * ddt(V(g, vss));
 
         // first transconductance with its third-order term, into the unit interstage tank
@@ -69,12 +76,13 @@ module haclna_va(rfin, rfout, low_range, vdd, vss);
         I(m, vss) <+ -gm * (vg + a3 * vg * vg * vg);
         I(m, vss) <+ V(m, vss) + cm * ddt(V(m, vss));
         V(b_lm) <+ lm * ddt(I(b_lm));
+        I(m, vss) <+ white_noise(inm, "interstage");
 
         // output transconductance of 1 S into the output tank, with the added noise
         I(rfout, vss) <+ -V(m, vss);
         I(rfout, vss) <+ V(rfout, vss) / ro + co * ddt(V(rfout, vss));
         V(b_lo) <+ lo * ddt(I(b_lo));
-        I(rfout, vss) <+ white_noise(ino, "added");
+        I(rfout, vss) <+ white_noise(ino, "output");
 
         // supply
         I(vdd, vss) <+ idd;

@@ -10,32 +10,36 @@ import pytest
 
 from haclna.model import bench, decks
 from haclna.model.fit import (
+    NOISE_PARAMETERS,
     RANGE_PARAMETERS,
     FitError,
     fit_input,
     fit_noise,
     fit_output,
     fit_third_order,
-    gate_transfer,
     iip3_amplitude,
-    iip3_dbm,
     input_impedance,
     noise_factor_excess,
+    noise_shapes,
     output_admittance,
+    source_dbm,
+    two_tone_iip3_dbm,
     voltage_gain,
 )
 from haclna.spiceio import SimulatorOutputError
 
 ROOT = Path(__file__).resolve().parents[1]
 KELVIN = 300.15  # ngspice's default 27 C
-TOP_DBM = -14.5
+FAST = decks.TRANSISTOR_TWO_TONE
 
 # a card near the amplifier's own, with the two ranges unlike each other
 CARD = {
     "rin_hi": 48.0, "lin_hi": 1.2e-9, "cin_hi": 0.45e-12, "gm_hi": 0.08, "fm_hi": 5.8e9, "qm_hi": 2.5,
-    "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -170.0, "ino_hi": 4e-23,
+    "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -170.0,
+    "eni_hi": 3e-19, "inm_hi": 1e-21, "ino_hi": 4e-22,
     "rin_lo": 52.0, "lin_lo": 1.1e-9, "cin_lo": 0.5e-12, "gm_lo": 0.04, "fm_lo": 5.6e9, "qm_lo": 2.0,
-    "ro_lo": 380.0, "lo_lo": 2.1e-9, "co_lo": 0.16e-12, "a3_lo": -55.0, "ino_lo": 2e-23,
+    "ro_lo": 380.0, "lo_lo": 2.1e-9, "co_lo": 0.16e-12, "a3_lo": -55.0,
+    "eni_lo": 1e-19, "inm_lo": 2e-21, "ino_lo": 2e-22,
     "idd": 9e-3,
 }
 
@@ -53,11 +57,20 @@ def osdi(tmp_path_factory):
     return target
 
 
+def fast_amplitudes(card):
+    # 30 dB under each range's intercept
+    return {
+        suffix: decks.amplitude_of_dbm(two_tone_iip3_dbm(range_of(card, suffix), FAST.tones) - 30)
+        for suffix in ("hi", "lo")
+    }
+
+
 @pytest.fixture(scope="module")
 def simulated(osdi, tmp_path_factory):
     folder = tmp_path_factory.mktemp("roundtrip")
     print("simulating the model with a known card")
-    return bench.simulate(folder, "model", decks.model_device(osdi, CARD), 1.2, bench.MODEL_OPTIONS)
+    device = decks.model_device(osdi, CARD)
+    return bench.simulate(folder, "model", device, 1.2, bench.MODEL_OPTIONS, fast_amplitudes(CARD), FAST)
 
 
 # ---- the fit gives back the card it was simulated with ----
@@ -65,33 +78,34 @@ def simulated(osdi, tmp_path_factory):
 def test_fit_gives_back_the_linear_parameters(simulated):
     got = bench.fit(simulated, KELVIN)
     for suffix in ("hi", "lo"):
-        for key in ("rin", "lin", "cin", "gm", "fm", "qm", "ro", "lo", "co", "ino"):
+        for key in ("rin", "lin", "cin", "gm", "fm", "qm", "ro", "lo", "co"):
             name = f"{key}_{suffix}"
             assert got[name] == pytest.approx(CARD[name], rel=1e-3), name
     assert got["idd"] == pytest.approx(CARD["idd"], rel=1e-6)
 
 
-def test_fit_gives_back_the_third_order_terms(simulated):
-    # the steps read a little short of settled, so a3 comes back within a few per mille
+def test_fit_gives_back_the_noise_sources(simulated):
     got = bench.fit(simulated, KELVIN)
     for suffix in ("hi", "lo"):
-        assert got[f"a3_{suffix}"] == pytest.approx(CARD[f"a3_{suffix}"], rel=0.02)
+        for key in NOISE_PARAMETERS:
+            name = f"{key}_{suffix}"
+            assert got[name] == pytest.approx(CARD[name], rel=1e-3), name
 
 
-def test_stepped_tone_rises_for_a_stage_that_compresses_late(osdi, tmp_path):
-    # a tenth of the low range's a3 compresses by 1 dB only 10 dB higher
-    card = dict(CARD, a3_lo=CARD["a3_lo"] / 10)
-    tone = bench.stepped_tone(tmp_path, "tone_low", decks.model_device(osdi, card), 1.2, True, TOP_DBM, bench.MODEL_OPTIONS)
-    assert (tmp_path / "tone_low_up8db").is_dir()
-    got = fit_third_order(tone["tone_source"], tone["tone_output"], range_of(card, "lo"), 5.7e9)
-    assert got["a3"] == pytest.approx(card["a3_lo"], rel=0.02)
+def test_fit_gives_back_the_third_order_terms(simulated):
+    # the two-tone of the model reads within 0.01 dB of its equations, 0.25 % in a3
+    got = bench.fit(simulated, KELVIN)
+    for suffix in ("hi", "lo"):
+        assert got[f"a3_{suffix}"] == pytest.approx(CARD[f"a3_{suffix}"], rel=0.01)
 
 
-def test_first_top_follows_the_gain():
-    # 4 dBm less 21.6 dB, plus 5 dB, to the nearest half dB; 6 dB less gain starts 6 dB higher
-    assert bench.first_top_dbm(21.6, True) == -12.5
-    assert bench.first_top_dbm(15.6, True) == -6.5
-    assert bench.first_top_dbm(27.7, False) == -16.5
+def test_model_noise_matches_its_equations(simulated):
+    for suffix in ("hi", "lo"):
+        p = range_of(CARD, suffix)
+        frequency = simulated[suffix]["noise_frequency"]
+        load = noise_shapes(p, frequency)[:, 2] * 4 * 1.380649e-23 * KELVIN / 1e3
+        expected = noise_factor_excess(p, frequency) + load
+        assert simulated[suffix]["noise_excess"] == pytest.approx(expected, rel=1e-4)
 
 
 def test_model_gain_matches_its_equations(simulated):
@@ -117,36 +131,104 @@ def test_iip3_amplitude_of_a_cubic():
         iip3_amplitude(2.0, 0.0)
 
 
-def test_iip3_amplitude_from_two_tones_of_a_cubic():
-    # Two tones of amplitude a through y = a1 x + a3 x^3: each fundamental is
-    # a1 a + 9/4 a3 a^3 and each product 3/4 a3 a^3, and the two meet at the formula.
-    a1, a3, a = 3.0, -0.8, 0.01
-    time = np.arange(4000) / 4000.0
-    x = a * (np.cos(2 * np.pi * 97 * time) + np.cos(2 * np.pi * 103 * time))
-    y = a1 * x + a3 * x**3
-    spectrum = np.abs(np.fft.rfft(y)) * 2 / time.size
-    fundamental, product = spectrum[97], spectrum[91]
-    intercept = a * math.sqrt(fundamental / product)
-    assert intercept == pytest.approx(iip3_amplitude(a1, a3), rel=1e-3)
+def write_two_tone(folder, amplitude, a1, a3, plan=FAST, stop=None):
+    """A cubic's output for two tones, at 20 uneven time points a period, as ngspice writes it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = plan.settle + plan.window if stop is None else stop
+    step = 1 / (plan.points * plan.high)
+    rng = np.random.default_rng(7)
+    time = np.cumsum(step * rng.uniform(0.7, 1.0, int(stop / (0.7 * step)) + 10))
+    time = np.concatenate([[0.0], time[time < stop], [stop + 1e-12]])
+    x = amplitude * (np.sin(2 * np.pi * plan.low * time) + np.sin(2 * np.pi * plan.high * time))
+    np.savetxt(folder / "twotone.txt", np.column_stack([time, a1 * x + a3 * x**3]), header="time v(rfout)", comments="")
+    return folder
 
 
-def test_model_iip3_from_two_tones_meets_the_formula(osdi, tmp_path):
-    # a pure third-order stage: low-Q tanks, so every tone sees the same gain
-    card = dict(CARD, qm_lo=0.5, a3_lo=-40.0)
-    expected = iip3_dbm(range_of(card, "lo"), 5.7e9)
-    amplitude = decks.amplitude_of_dbm(expected - 30)
-    where = decks.run(tmp_path, "two_tone", decks.two_tone_deck(decks.model_device(osdi, card), 1.2, amplitude, bench.MODEL_OPTIONS))
-    assert decks.read_two_tone(where, amplitude) == pytest.approx(expected, abs=0.1)
+def test_two_tone_reader_gives_the_intercept_of_a_cubic(tmp_path):
+    # 40 dB under the intercept, so the fundamentals compress by 0.001 dB
+    a1, a3 = 3.0, -0.8
+    expected = source_dbm(iip3_amplitude(a1, a3))
+    amplitude = decks.amplitude_of_dbm(expected - 40)
+    got = decks.read_two_tone(write_two_tone(tmp_path, amplitude, a1, a3), amplitude, FAST)
+    assert got["iip3_dbm"] == pytest.approx(expected, abs=0.1)
+
+
+def test_two_tone_reader_sees_twice_the_cubic(tmp_path):
+    # twice a3 lowers the intercept by 3.01 dB, and the reader must not miss it
+    a1 = 3.0
+    amplitude = decks.amplitude_of_dbm(source_dbm(iip3_amplitude(a1, -0.8)) - 40)
+    single = decks.read_two_tone(write_two_tone(tmp_path / "single", amplitude, a1, -0.8), amplitude, FAST)
+    double = decks.read_two_tone(write_two_tone(tmp_path / "double", amplitude, a1, -1.6), amplitude, FAST)
+    assert single["iip3_dbm"] - double["iip3_dbm"] == pytest.approx(10 * math.log10(2), abs=0.05)
+
+
+def test_two_tone_reader_refuses_a_linear_stage(tmp_path):
+    amplitude = 0.01
+    with pytest.raises(FitError):
+        decks.read_two_tone(write_two_tone(tmp_path, amplitude, 3.0, 0.0), amplitude, FAST)
+
+
+def test_truncated_two_tone_fails(tmp_path):
+    # the run stops 1 ns before the end of its window
+    amplitude = 0.01
+    folder = write_two_tone(tmp_path, amplitude, 3.0, -0.8, stop=FAST.settle + FAST.window - 1e-9)
+    with pytest.raises(decks.SimulationError):
+        decks.read_two_tone(folder, amplitude, FAST)
+
+
+def test_garbled_two_tone_fails(tmp_path):
+    amplitude = 0.01
+    folder = write_two_tone(tmp_path, amplitude, 3.0, -0.8)
+    lines = (folder / "twotone.txt").read_text().splitlines(keepends=True)
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "e_", 1)
+    (folder / "twotone.txt").write_text("".join(lines))
+    with pytest.raises(SimulatorOutputError):
+        decks.read_two_tone(folder, amplitude, FAST)
+
+
+def test_two_tone_window_of_broken_periods_fails(tmp_path):
+    # 5.65 and 5.7 GHz need 20 ns, so 10 ns leaves half a period of each product
+    plan = FAST._replace(low=5.65e9)
+    with pytest.raises(ValueError):
+        decks.two_tone_deck("", 1.2, True, 0.01, plan)
+    with pytest.raises(ValueError):
+        decks.read_two_tone(write_two_tone(tmp_path, 0.01, 3.0, -0.8), 0.01, plan)
+
+
+def test_fit_third_order_gives_back_a3():
+    p = range_of(CARD, "lo")
+    for a3 in (-55.0, -110.0):
+        iip3 = two_tone_iip3_dbm(dict(p, a3=a3), FAST.tones)
+        assert fit_third_order(iip3, p, FAST.tones)["a3"] == pytest.approx(a3, rel=1e-9)
+
+
+def test_two_tone_equations_follow_the_tanks():
+    # products outside the interstage tank's peak read lower than the one-frequency formula gives
+    p = dict(range_of(CARD, "lo"), qm=8.0)
+    narrow = two_tone_iip3_dbm(p, decks.MODEL_TWO_TONE.tones)
+    wide = two_tone_iip3_dbm(p, (5.3e9, 5.7e9))
+    assert wide > narrow + 0.5
+
+
+def test_model_iip3_from_two_tones_meets_the_equations(osdi, tmp_path):
+    # the tanks of the card, at the bench's own tones and at the transistors' tones
+    for plan in (decks.MODEL_TWO_TONE, FAST):
+        expected = two_tone_iip3_dbm(range_of(CARD, "lo"), plan.tones)
+        amplitude = decks.amplitude_of_dbm(expected - 30)
+        deck = decks.two_tone_deck(decks.model_device(osdi, CARD), 1.2, True, amplitude, plan, bench.MODEL_OPTIONS)
+        where = decks.run(tmp_path, f"two_tone_{plan.window:g}", deck)
+        assert decks.read_two_tone(where, amplitude, plan)["iip3_dbm"] == pytest.approx(expected, abs=0.05)
 
 
 def test_model_iip3_moves_with_a3(osdi, tmp_path):
     # four times a3 lowers the intercept by 6 dB
     results = []
+    plan = decks.MODEL_TWO_TONE
     for a3 in (-10.0, -40.0):
-        card = dict(CARD, qm_lo=0.5, a3_lo=a3)
-        amplitude = decks.amplitude_of_dbm(iip3_dbm(range_of(card, "lo"), 5.7e9) - 30)
-        where = decks.run(tmp_path, f"two_tone_{-a3:g}", decks.two_tone_deck(decks.model_device(osdi, card), 1.2, amplitude, bench.MODEL_OPTIONS))
-        results.append(decks.read_two_tone(where, amplitude))
+        card = dict(CARD, a3_lo=a3)
+        amplitude = decks.amplitude_of_dbm(two_tone_iip3_dbm(range_of(card, "lo"), plan.tones) - 30)
+        deck = decks.two_tone_deck(decks.model_device(osdi, card), 1.2, True, amplitude, plan, bench.MODEL_OPTIONS)
+        results.append(decks.read_two_tone(decks.run(tmp_path, f"two_tone_{-a3:g}", deck), amplitude, plan)["iip3_dbm"])
     assert results[0] - results[1] == pytest.approx(6.02, abs=0.1)
 
 
@@ -174,74 +256,45 @@ def test_fit_input_refuses_a_falling_reactance():
         fit_input(frequency, 50 - 1j * frequency / 1e8)
 
 
-def third_order_steps(a3, p, order):
-    source = np.array([decks.amplitude_of_dbm(dbm) for dbm in decks.tone_levels_dbm(TOP_DBM)])[order]
-    gate = abs(gate_transfer(p, 5.7e9)) * source
-    output = 7.0 * (gate + 0.75 * a3 * gate**3)
-    return source, output
-
-
-def compressing_a3(p):
-    # compresses by 1 dB between the third and fourth steps
-    top = decks.amplitude_of_dbm(decks.tone_levels_dbm(TOP_DBM)[3]) * abs(gate_transfer(p, 5.7e9))
-    return -0.15 / (0.75 * top**2)
-
-
-@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 2, 0, 3, 1]])
-def test_fit_third_order_in_either_order(order):
-    p = range_of(CARD, "lo")
-    a3 = compressing_a3(p)
-    source, output = third_order_steps(a3, p, order)
-    assert fit_third_order(source, output, p, 5.7e9)["a3"] == pytest.approx(a3, rel=1e-9)
-
-
-def test_fit_third_order_reads_a_point_below_the_second_step():
-    p = range_of(CARD, "lo")
-    second = decks.amplitude_of_dbm(decks.tone_levels_dbm(TOP_DBM)[1]) * abs(gate_transfer(p, 5.7e9))
-    a3 = -0.15 / (0.75 * second**2)
-    source, output = third_order_steps(a3, p, [0, 1, 2])
-    assert fit_third_order(source, output, p, 5.7e9)["a3"] == pytest.approx(a3, rel=1e-9)
-
-
-def test_fit_third_order_sets_the_compression_point():
-    # a stage that expands, then compresses by 1 dB at a source amplitude of 0.1 V
-    p = range_of(CARD, "lo")
-    source = np.array([0.001, 0.05, 0.08, 0.1, 0.12, 0.15])
-    ratio = np.interp(source, [0, 0.04, 0.1, 1], [1, 1.03, 10 ** (-1 / 20), 0.5])
-    a3 = fit_third_order(source, 3.0 * source * ratio, p, 5.7e9)["a3"]
-    gate = 0.1 * abs(gate_transfer(p, 5.7e9))
-    assert 1 + 0.75 * a3 * gate**2 == pytest.approx(10 ** (-1 / 20), rel=1e-3)
-
-
-def test_fit_third_order_refuses_expansion():
-    p = range_of(CARD, "lo")
-    source, output = third_order_steps(-compressing_a3(p), p, [0, 1, 2, 3, 4])
-    with pytest.raises(FitError):
-        fit_third_order(source, output, p, 5.7e9)
-
-
-def test_fit_third_order_reads_a_stage_short_of_its_compression_point():
-    # a cubic that the top step compresses by about 0.6 dB
-    p = range_of(CARD, "lo")
-    a3 = compressing_a3(p) / 4
-    source, output = third_order_steps(a3, p, [0, 1, 2, 3, 4])
-    assert -20 * np.log10((output[-1] / source[-1]) / (output[0] / source[0])) < 1
-    assert fit_third_order(source, output, p, 5.7e9)["a3"] == pytest.approx(a3, rel=1e-9)
-
-
-def test_fit_third_order_refuses_a_linear_stage():
-    p = range_of(CARD, "lo")
-    source, output = third_order_steps(0.0, p, [0, 1, 2, 3, 4])
-    with pytest.raises(FitError):
-        fit_third_order(source, output, p, 5.7e9)
-
-
 def test_fit_noise_takes_out_the_load():
     p = range_of(CARD, "hi")
     frequency = np.linspace(5.6e9, 5.8e9, 21)
     load = 4 * 1.380649e-23 * 400.0 / 1e3
-    excess = noise_factor_excess(p, frequency, ino=3e-23 + load)
-    assert fit_noise(frequency, excess, p, 400.0)["ino"] == pytest.approx(3e-23, rel=1e-9)
+    densities = [2e-19, 1.5e-21, 3e-22]
+    excess = noise_factor_excess(p, frequency, [densities[0], densities[1], densities[2] + load])
+    got = fit_noise(frequency, excess, p, 400.0)
+    for name, value in zip(NOISE_PARAMETERS, densities):
+        assert got[name] == pytest.approx(value, rel=1e-6), name
+
+
+@pytest.mark.parametrize("source", range(3))
+def test_fit_noise_finds_the_one_source_of_a_shape(source):
+    # each source alone, twice the load, is given back and the others stay at zero
+    p = range_of(CARD, "lo")
+    frequency = np.linspace(5.6e9, 5.8e9, 21)
+    load = 4 * 1.380649e-23 * KELVIN / 1e3
+    densities = np.zeros(3)
+    densities[source] = 2 * load * noise_shapes(p, 5.7e9)[0, 2] / noise_shapes(p, 5.7e9)[0, source]
+    excess = noise_factor_excess(p, frequency, densities + np.array([0, 0, load]))
+    got = fit_noise(frequency, excess, p, KELVIN)
+    for index, name in enumerate(NOISE_PARAMETERS):
+        assert got[name] == pytest.approx(densities[index], rel=1e-6, abs=1e-9 * densities[source]), name
+
+
+def test_fit_noise_refuses_a_negative_figure():
+    p = range_of(CARD, "hi")
+    frequency = np.linspace(5.6e9, 5.8e9, 21)
+    excess = noise_factor_excess(p, frequency)
+    excess[4] = -0.1
+    with pytest.raises(FitError):
+        fit_noise(frequency, excess, p, KELVIN)
+
+
+def test_fit_noise_refuses_a_truncated_figure():
+    p = range_of(CARD, "hi")
+    frequency = np.linspace(5.6e9, 5.8e9, 21)
+    with pytest.raises(FitError):
+        fit_noise(frequency, noise_factor_excess(p, frequency)[:-3], p, KELVIN)
 
 
 def test_fit_refuses_a_value_that_is_not_finite():
@@ -277,16 +330,6 @@ def test_garbled_sweep_fails(tmp_path):
     (source / "output_low.txt").write_text(text)
     with pytest.raises(SimulatorOutputError):
         decks.read_ac(source, "low")
-
-
-def test_truncated_tone_fails(tmp_path):
-    source = tmp_path / "tone"
-    source.mkdir()
-    time = np.arange(0, decks.step_times(3)[-1][1], 1 / (40 * decks.TONE_HZ))
-    table = np.column_stack([time, np.sin(2 * np.pi * decks.TONE_HZ * time), np.sin(2 * np.pi * decks.TONE_HZ * time)])
-    np.savetxt(source / "tone.txt", table, header="time v(src) v(rfout)", comments="")
-    with pytest.raises(decks.SimulationError):
-        decks.read_tone(source, TOP_DBM)
 
 
 def test_missing_supply_current_fails(tmp_path):

@@ -8,23 +8,28 @@ from pathlib import Path
 import numpy as np
 
 from haclna.model import decks
-from haclna.model.fit import RANGE_PARAMETERS, FitError, fit_range, iip3_dbm, voltage_gain
+from haclna.model.fit import RANGE_PARAMETERS, FitError, fit_range, source_dbm, two_tone_iip3_dbm, voltage_gain
 from haclna.post import report
 from haclna.spiceio import SimulatorOutputError
 
 ROOT = Path(__file__).resolve().parents[2]
 OSDI = ROOT / "build" / "model" / "haclna.osdi"
 SOURCE = ROOT / "model" / "haclna.va"
-RANGES = (("hi", "high", False), ("lo", "low", True))
+RANGES = decks.RANGES
 BAND = (5.6e9, 5.8e9)
-RAISES = 2
-RAISE_DB = 8.0
+# Available power of each tone of the transistors' two-tone. The intercepts lie near -11 dBm in
+# both ranges, so the products sit about 58 dB under the fundamentals, which move by under 0.05 dB.
+TWO_TONE_DBM = {"hi": -40.0, "lo": -40.0}
+# The model's two-tone lies 30 dB under the intercept of its equations.
+MODEL_BACKOFF_DB = 30.0
 # Solve the transistors with KLU, several times faster on the extracted core. Raise the charge
-# tolerance, because at the default the high range's stepped tone crawled (2.5 ns unfinished after
-# 1.7 CPU minutes, against 13 s); the step limit of 16 points a period then sets the accuracy.
+# tolerance, because at the default a stepped tone in the high range crawled (2.5 ns unfinished
+# after 1.7 CPU minutes, against 13 s).
 TRANSISTOR_OPTIONS = "klu chgtol=1e-11"
 # the model is small, so it runs at a tight tolerance
 MODEL_OPTIONS = "reltol=1e-6"
+# never more than two ngspice at once
+WORKERS = 2
 
 
 def check_model():
@@ -35,54 +40,47 @@ def check_model():
         raise decks.SimulationError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
-def first_top_dbm(gain_db, low_range):
-    """Top of the first stepped tone, from the small-signal gain at 5.7 GHz.
+def simulate(folder, prefix, device, vdd, options, two_tone_amplitudes, plan):
+    """Run the ac and noise decks on one device, and a two-tone in each range given an amplitude.
 
-    The extracted core's P1dB plus its gain spreads over about 8 dB across
-    the corners, 0.4 to 7.6 dBm in the low range and 2.2 to about 10 dBm in
-    the high range. The top lies 5 dB above the middle of that spread, so the
-    last four steps bracket the P1dB at every corner.
+    Returns the data of each range and the supply current.
     """
-    output_p1db_dbm = 4.0 if low_range else 6.0
-    return round(2 * (output_p1db_dbm - gain_db + 5.0)) / 2
+    def two_tone(name, low, amplitude):
+        deck = decks.two_tone_deck(device, vdd, low, amplitude, plan, options)
+        return decks.read_two_tone(decks.run(folder, f"{prefix}_two_tone_{name}", deck), amplitude, plan)
 
+    # Queue the two-tones first, because they are the long runs.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tones = {
+            suffix: pool.submit(two_tone, name, low, two_tone_amplitudes[suffix])
+            for suffix, name, low in RANGES
+            if suffix in two_tone_amplitudes
+        }
+        ac = pool.submit(decks.run, folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
+        noise = pool.submit(decks.run, folder, f"{prefix}_noise", decks.noise_deck(device, vdd))
 
-def stepped_tone(folder, name, device, vdd, low_range, top_dbm, options):
-    """The stepped tone, run again up to twice, 8 dB higher each time, while it stops short of 1 dB.
-
-    A circuit that compresses later than its gain points to, under a fault
-    for example, then still gets its third-order term.
-    """
-    for attempt in range(RAISES + 1):
-        top = top_dbm + RAISE_DB * attempt
-        where = decks.run(folder, name if attempt == 0 else f"{name}_up{RAISE_DB * attempt:g}db",
-                          decks.tone_deck(device, vdd, low_range, top, options))
-        tone = decks.read_tone(where, top)
-        ratio = (tone["tone_output"] / tone["tone_source"]) / (tone["tone_output"][0] / tone["tone_source"][0])
-        if -20 * np.log10(ratio.min()) >= 1.0:
-            break
-    return tone
-
-
-def simulate(folder, prefix, device, vdd, options):
-    """Run the ac, noise and stepped-tone decks on one device; return the data of each range."""
-    where = decks.run(folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
-    data = {"idd": decks.read_supply_current(where)}
-
-    def one_range(name, low):
-        measured = decks.read_ac(where, name)
-        noise = decks.run(folder, f"{prefix}_noise_{name}", decks.noise_deck(device, vdd, low))
-        measured.update(decks.read_noise(noise))
-        top = first_top_dbm(gain_at(measured, decks.TONE_HZ), low)
-        measured.update(stepped_tone(folder, f"{prefix}_tone_{name}", device, vdd, low, top, options))
-        return measured
-
-    # Run the two ranges side by side, one ngspice each, to halve the bench's time.
-    with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
-        futures = {suffix: pool.submit(one_range, name, low) for suffix, name, low in RANGES}
-    for suffix, future in futures.items():
-        data[suffix] = future.result()
+    data = {"idd": decks.read_supply_current(ac.result())}
+    for suffix, name, low in RANGES:
+        data[suffix] = decks.read_ac(ac.result(), name)
+        data[suffix].update(decks.read_noise(noise.result(), name))
+        if suffix in tones:
+            data[suffix]["two_tone"] = tones[suffix].result()
     return data
+
+
+def simulate_transistors(folder, device, vdd):
+    amplitudes = {suffix: decks.amplitude_of_dbm(dbm) for suffix, dbm in TWO_TONE_DBM.items()}
+    return simulate(folder, "transistors", device, vdd, TRANSISTOR_OPTIONS, amplitudes, decks.TRANSISTOR_TWO_TONE)
+
+
+def simulate_model(folder, card, vdd):
+    """The compiled model through the same ac and noise decks, and its own two-tone in every range."""
+    amplitudes = {}
+    for suffix, name, low in RANGES:
+        intercept = two_tone_iip3_dbm(range_parameters(card, suffix), decks.MODEL_TWO_TONE.tones)
+        amplitudes[suffix] = decks.amplitude_of_dbm(intercept - MODEL_BACKOFF_DB)
+    device = decks.model_device(OSDI, card)
+    return simulate(folder, "model", device, vdd, MODEL_OPTIONS, amplitudes, decks.MODEL_TWO_TONE)
 
 
 def fit(data, load_kelvin):
@@ -112,10 +110,26 @@ def least_gain_in_band(measured):
     return float(np.min(20 * np.log10(np.abs(measured["gain"][band]))))
 
 
+def noise_figure_db(measured):
+    return 10 * np.log10(1 + measured["noise_excess"])
+
+
+def noise_figure_error_db(model, transistors):
+    """Greatest difference of the noise figures over the noise sweep."""
+    if not np.allclose(model["noise_frequency"], transistors["noise_frequency"], rtol=1e-9):
+        raise decks.SimulationError("the noise sweeps of the model and the transistors differ in frequency")
+    return float(np.max(np.abs(noise_figure_db(model) - noise_figure_db(transistors))))
+
+
 def write_card(path, card, corner):
     lines = [f"* haclna_va parameters fitted at {corner} by haclna.model.bench", ".model haclna_card haclna_va"]
     lines += [f"+ {name}={value:.10g}" for name, value in card.items()]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def cpu_seconds(folder):
+    """CPU seconds of every ngspice run in folder."""
+    return sum(float(path.read_text()) for path in Path(folder).glob("*/cpu_seconds.txt"))
 
 
 def main():
@@ -128,34 +142,42 @@ def main():
 
     # the transistors, and the fit
     transistor = decks.transistor_device(header, netlist, ROOT)
-    measured = simulate(folder, "transistors", transistor, vdd, TRANSISTOR_OPTIONS)
+    measured = simulate_transistors(folder, transistor, vdd)
     card = fit(measured, 273.15 + float(os.environ["SIGNOFF_TEMP"]))
     write_card(folder / "haclna_card.mod", card, corner)
 
-    # the compiled model through the same decks
-    device = decks.model_device(OSDI, card)
-    model = simulate(folder, "model", device, vdd, MODEL_OPTIONS)
+    # the compiled model
+    model = simulate_model(folder, card, vdd)
 
+    # gain and noise against the transistors
     for suffix, name, low in RANGES:
-        error = abs(gain_at(model[suffix], decks.TONE_HZ) - gain_at(measured[suffix], decks.TONE_HZ))
-        report("gain_error_db", error)
+        report("gain_error_db", abs(gain_at(model[suffix], decks.TONE_HZ) - gain_at(measured[suffix], decks.TONE_HZ)))
     for suffix, name, low in RANGES:
         report(f"gain_{name}_db", least_gain_in_band(model[suffix]))
     for suffix, name, low in RANGES:
-        nf = 10 * np.log10(1 + np.max(model[suffix]["noise_excess"]))
-        report("nf_db" if suffix == "hi" else "nf_low_db", nf)
+        report("nf_db" if suffix == "hi" else f"nf_{name}_db", float(np.max(noise_figure_db(model[suffix]))))
+    for suffix, name, low in RANGES:
+        report("nf_error_db", noise_figure_error_db(model[suffix], measured[suffix]))
 
-    # IIP3 of the low range from two tones 30 dB below the intercept that the equations give, where
-    # the fundamentals compress by under 0.03 dB
-    low = range_parameters(card, "lo")
-    amplitude = decks.amplitude_of_dbm(iip3_dbm(low, decks.TONE_HZ) - 30)
-    where = decks.run(folder, "model_two_tone", decks.two_tone_deck(device, vdd, amplitude, MODEL_OPTIONS))
-    report("iip3_dbm", decks.read_two_tone(where, amplitude))
+    # IIP3, the model's from its own two-tone
+    for suffix, name, low in RANGES:
+        own = measured[suffix].get("two_tone")
+        if own is None:
+            continue
+        report("iip3_transistors_dbm" if suffix == "lo" else f"iip3_transistors_{name}_dbm", own["iip3_dbm"])
+        report("iip3_dbm" if suffix == "lo" else f"iip3_{name}_dbm", model[suffix]["two_tone"]["iip3_dbm"])
+        report("iip3_error_db", abs(model[suffix]["two_tone"]["iip3_dbm"] - own["iip3_dbm"]))
 
-    # the fitted gain at 5.7 GHz against the transistors, for the log
-    for suffix, name, low_range in RANGES:
+    # the fit and the runs, for the log
+    for suffix, name, low in RANGES:
         fitted = 20 * np.log10(abs(voltage_gain(range_parameters(card, suffix), decks.TONE_HZ)))
         print(f"fit: {name} range, equations {fitted:.3f} dB, transistors {gain_at(measured[suffix], decks.TONE_HZ):.3f} dB")
+    for suffix, name, low in RANGES:
+        own = measured[suffix].get("two_tone")
+        if own is not None:
+            print(f"two tones: {name} range at {source_dbm(own['source_amplitude']):.1f} dBm a tone, "
+                  f"products {20 * np.log10(np.mean(own['products']) / np.mean(own['fundamentals'])):.1f} dBc")
+    print(f"ngspice CPU: {cpu_seconds(folder):.1f} s")
     return 0
 
 

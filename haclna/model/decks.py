@@ -3,25 +3,49 @@
 import os
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from haclna import rf
-from haclna.model.fit import LOAD_FARAD, LOAD_OHM, SOURCE_OHM, FitError
+from haclna.model.fit import LOAD_FARAD, LOAD_OHM, SOURCE_OHM, FitError, intercept_dbm
 from haclna.spiceio import read_table
 
+# suffix of the model's parameters, name, and whether low_range is asserted
+RANGES = (("hi", "high", False), ("lo", "low", True))
 TONE_HZ = 5.7e9
-# The first step is longer, because it starts the tanks from rest. Each later
-# step is read over its last 3 periods, after 4 time constants of the loaded Q
-# of about 7, when a 3 dB rise still reads about 0.07 dB low.
-FIRST_PERIODS = 24
-STEP_PERIODS = 12
-READ_PERIODS = 3
 SWEEP = (4.7e9, 6.7e9, 41)  # gain and output sweep, 50 MHz apart
 NOISE_SWEEP = (5.6e9, 5.8e9, 21)
-TWO_TONE = (5.69e9, 5.71e9)  # 20 MHz apart: every product has a whole number of periods in 100 ns
-TWO_TONE_SETTLE = 20e-9
-TWO_TONE_WINDOW = 100e-9
+# The spline of tone_amplitude puts about 1e-7 of each tone into the product bins of a linear
+# stage, so a product must stand ten times above that to be read.
+LEAST_PRODUCT = 1e-6
+
+
+class TwoTone(NamedTuple):
+    """Two equal tones, the settling time before the window, the window, and time points a period of the higher tone."""
+
+    low: float
+    high: float
+    settle: float
+    window: float
+    points: int
+
+    @property
+    def tones(self):
+        return (self.low, self.high)
+
+    @property
+    def products(self):
+        return (2 * self.low - self.high, 2 * self.high - self.low)
+
+
+# The model's own, 20 MHz apart, so that each tank sees one gain; every product has a whole
+# number of periods in 100 ns.
+MODEL_TWO_TONE = TwoTone(5.69e9, 5.71e9, 20e-9, 100e-9, 40)
+# The transistors' is short: 100 MHz apart for a 10 ns window, after 4 ns, ten time constants of
+# the tanks, at 16 points a period. At 3 ns the tanks' own ringing still reached the product bins
+# and moved the intercept by 0.4 dB.
+TRANSISTOR_TWO_TONE = TwoTone(5.6e9, 5.7e9, 4e-9, 10e-9, 16)
 
 SURROUNDINGS = f"""\
 Vsup sup 0 {{vdd:g}}
@@ -75,9 +99,9 @@ def ac_deck(device, vdd, options=""):
     """Forward and output sweeps in both ranges, and the supply current."""
     start, stop, points = SWEEP
     control = ["op", "let idd = -i(vsup)", "print idd"]
-    for name, level in (("high", 0.0), ("low", vdd)):
+    for suffix, name, low in RANGES:
         control += [
-            f"alter vrange dc = {level:g}",
+            f"alter vrange dc = {vdd if low else 0.0:g}",
             "alter @vs[acmag] = 1",
             "alter @iout[acmag] = 0",
             f"ac lin {points} {start:g} {stop:g}",
@@ -97,31 +121,20 @@ def ac_deck(device, vdd, options=""):
     return _deck("model bench: ac sweeps", device, vdd, body, control, options)
 
 
-def noise_deck(device, vdd, low_range):
-    """Input-referred noise of one range. .noise runs on the default solver."""
+def noise_deck(device, vdd):
+    """Input-referred noise of every range. .noise runs on the default solver."""
     start, stop, points = NOISE_SWEEP
-    level = vdd if low_range else 0.0
-    body = f"Vs src 0 dc 0 ac 1\nVrange range 0 dc {level:g}\n"
-    control = [f"noise v(rfout) Vs lin {points} {start:g} {stop:g} 1", "setplot noise1", "wrdata noise.txt inoise_spectrum"]
+    body = "Vs src 0 dc 0 ac 1\nVrange range 0 dc 0\n"
+    control = []
+    for number, (suffix, name, low) in enumerate(RANGES):
+        # each .noise makes two plots, the spectrum first
+        control += [
+            f"alter vrange dc = {vdd if low else 0.0:g}",
+            f"noise v(rfout) Vs lin {points} {start:g} {stop:g} 1",
+            f"setplot noise{2 * number + 1}",
+            f"wrdata noise_{name}.txt inoise_spectrum",
+        ]
     return _deck("model bench: noise", device, vdd, body, control)
-
-
-def tone_levels_dbm(top_dbm):
-    """Available source powers of the stepped tone, small-signal first.
-
-    The first step lies 16 dB under the top, where a cubic that compresses by
-    1 dB near the top compresses by under 0.05 dB. The steps then rise by 3 to
-    6 dB, so that none ends far from settled.
-    """
-    return [top_dbm - 16.0, top_dbm - 10.0, top_dbm - 6.0, top_dbm - 3.0, top_dbm]
-
-
-def step_times(count):
-    """Start and end of each step of the stepped tone, in s."""
-    edges = [0.0, FIRST_PERIODS / TONE_HZ]
-    for _ in range(count - 1):
-        edges.append(edges[-1] + STEP_PERIODS / TONE_HZ)
-    return list(zip(edges[:-1], edges[1:]))
 
 
 def amplitude_of_dbm(dbm):
@@ -129,43 +142,30 @@ def amplitude_of_dbm(dbm):
     return float(np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)))
 
 
-def tone_deck(device, vdd, low_range, top_dbm, options=""):
-    """Stepped tone at 5.7 GHz up to top_dbm, starting from the operating point."""
-    levels = tone_levels_dbm(top_dbm)
-    corners = []
-    for (start, stop), dbm in zip(step_times(len(levels)), levels):
-        amplitude = amplitude_of_dbm(dbm)
-        corners.append(f"{start + (1e-12 if start else 0):.10g} {amplitude:.6g}")
-        corners.append(f"{stop:.10g} {amplitude:.6g}")
+def whole_periods(plan):
+    """Fail unless the window holds a whole number of periods of both tones and both products."""
+    for frequency in plan.tones + plan.products:
+        periods = plan.window * frequency
+        if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+            raise ValueError(f"the two-tone window of {plan.window:g} s holds {periods:.6g} periods of {frequency:g} Hz")
+
+
+def two_tone_deck(device, vdd, low_range, source_amplitude, plan, options=""):
+    """Two equal tones from the operating point; only the window is written."""
+    whole_periods(plan)
     level = vdd if low_range else 0.0
     body = (
-        f"Vamp amp 0 pwl({' '.join(corners)})\n"
-        f"Bs src 0 V = v(amp) * sin(2 * pi * {TONE_HZ:g} * time)\n"
+        f"Bs src 0 V = {source_amplitude:.6g} * (sin(2 * pi * {plan.low:g} * time) + sin(2 * pi * {plan.high:g} * time))\n"
         f"Vrange range 0 dc {level:g}\n"
     )
 
-    # run a little past the last step, so that its window lies inside
-    stop = step_times(len(levels))[-1][1] + 2e-12
+    # The step limit sets the time points, so it is the accuracy of the trapezoidal rule.
+    step = 1 / (plan.points * plan.high)
+    stop = plan.settle + plan.window
     control = [
-        "save v(src) v(rfout)",
-        f"tran {1 / (32 * TONE_HZ):.6g} {stop:.10g} 0 {1 / (16 * TONE_HZ):.6g}",
-        "wrdata tone.txt v(src) v(rfout)",
-    ]
-    return _deck("model bench: stepped tone", device, vdd, body, control, options)
-
-
-def two_tone_deck(device, vdd, source_amplitude, options=""):
-    """Two equal tones in the low range, 20 MHz apart, for the third-order products."""
-    f1, f2 = TWO_TONE
-    body = (
-        f"Bs src 0 V = {source_amplitude:.6g} * (sin(2 * pi * {f1:g} * time) + sin(2 * pi * {f2:g} * time))\n"
-        f"Vrange range 0 dc {vdd:g}\n"
-    )
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    control = [
-        "save v(src) v(rfout)",
-        f"tran {0.025 / f2:.6g} {stop + 2e-12:.10g} 0 {0.025 / f2:.6g}",
-        "wrdata twotone.txt v(src) v(rfout)",
+        "save v(rfout)",
+        f"tran {step:.6g} {stop + 2e-12:.10g} {max(plan.settle - 2 * step, 0):.10g} {step:.6g}",
+        "wrdata twotone.txt v(rfout)",
     ]
     return _deck("model bench: two tones", device, vdd, body, control, options)
 
@@ -228,41 +228,32 @@ def read_ac(where, name):
     return {"frequency": frequency, "zin": zin, "gain": gain, "zout": zout}
 
 
-def read_noise(where):
+def read_noise(where, name):
     """Frequency and F - 1 of one range."""
     start, stop, points = NOISE_SWEEP
-    table = read_table(Path(where) / "noise.txt", ["frequency", "inoise_spectrum"], points)
+    table = read_table(Path(where) / f"noise_{name}.txt", ["frequency", "inoise_spectrum"], points)
     factor = 10 ** (rf.noise_figure_db(table["inoise_spectrum"], source_ohm=SOURCE_OHM) / 10)
     return {"noise_frequency": table["frequency"], "noise_excess": factor - 1}
 
 
-def read_tone(where, top_dbm):
-    """Source and output amplitudes of each step, from its last periods."""
-    steps = step_times(len(tone_levels_dbm(top_dbm)))
-    table = read_table(Path(where) / "tone.txt", ["time", "v(src)", "v(rfout)"])
-    if table["time"][-1] < steps[-1][1] * 0.99999:
+def read_two_tone(where, source_amplitude, plan):
+    """Output amplitudes of the fundamentals and third-order products, and the IIP3 in dBm."""
+    whole_periods(plan)
+    table = read_table(Path(where) / "twotone.txt", ["time", "v(rfout)"])
+    stop = plan.settle + plan.window
+    if table["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{where}: the transient stops at {table['time'][-1]:.4e} s")
-    source, output = [], []
-    for start, stop in steps:
-        first = stop - READ_PERIODS / TONE_HZ
-        source.append(rf.tone_amplitude(table["time"], table["v(src)"], TONE_HZ, first, stop))
-        output.append(rf.tone_amplitude(table["time"], table["v(rfout)"], TONE_HZ, first, stop))
-    return {"tone_frequency": TONE_HZ, "tone_source": np.array(source), "tone_output": np.array(output)}
-
-
-def read_two_tone(where, source_amplitude):
-    """IIP3 in dBm from the fundamental and the lower and upper third-order products."""
-    f1, f2 = TWO_TONE
-    table = read_table(Path(where) / "twotone.txt", ["time", "v(src)", "v(rfout)"])
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    if table["time"][-1] < stop * 0.99999:
-        raise SimulationError(f"{where}: the transient stops at {table['time'][-1]:.4e} s")
-    start = TWO_TONE_SETTLE
+    if table["time"][0] > plan.settle:
+        raise SimulationError(f"{where}: the transient starts at {table['time'][0]:.4e} s, after the window")
     time, out = table["time"], table["v(rfout)"]
-    fundamental = [rf.tone_amplitude(time, out, f, start, stop) for f in (f1, f2)]
-    products = [rf.tone_amplitude(time, out, f, start, stop) for f in (2 * f1 - f2, 2 * f2 - f1)]
-    if min(products) <= 0:
-        raise FitError("a third-order product is zero, so the intercept is undefined")
-    pin_dbm = 10 * np.log10(source_amplitude**2 / (8 * SOURCE_OHM) / 1e-3)
-    rise = 20 * np.log10(np.mean(fundamental) / np.mean(products))
-    return float(pin_dbm + rise / 2)
+    fundamentals = [rf.tone_amplitude(time, out, f, plan.settle, stop) for f in plan.tones]
+    products = [rf.tone_amplitude(time, out, f, plan.settle, stop) for f in plan.products]
+    if min(products) < LEAST_PRODUCT * np.mean(fundamentals):
+        raise FitError(f"{where}: a third-order product lies under {LEAST_PRODUCT:g} of the tones, too low to read")
+    return {
+        "tones": plan.tones,
+        "source_amplitude": source_amplitude,
+        "fundamentals": np.array(fundamentals),
+        "products": np.array(products),
+        "iip3_dbm": intercept_dbm(source_amplitude, fundamentals, products),
+    }

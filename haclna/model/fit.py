@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 from scipy.constants import k as BOLTZMANN
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 # the benches' source and mixer load
 SOURCE_OHM = 50.0
@@ -12,9 +12,8 @@ LOAD_OHM = 1e3
 LOAD_FARAD = 200e-15
 NOISE_KELVIN = 290.0
 
-LEAST_COMPRESSION_DB = 0.2
-
-RANGE_PARAMETERS = ("rin", "lin", "cin", "gm", "fm", "qm", "ro", "lo", "co", "a3", "ino")
+RANGE_PARAMETERS = ("rin", "lin", "cin", "gm", "fm", "qm", "ro", "lo", "co", "a3", "eni", "inm", "ino")
+NOISE_PARAMETERS = ("eni", "inm", "ino")
 
 
 class FitError(ValueError):
@@ -80,12 +79,28 @@ def voltage_gain(p, frequency):
     return 2 * gate_transfer(p, frequency) * p["gm"] * interstage(p, frequency) * loaded_output(p, frequency)
 
 
-def noise_factor_excess(p, frequency, ino=None):
-    """F - 1 from the output noise density ino, against a 290 K source."""
-    ino = p["ino"] if ino is None else ino
-    transfer = voltage_gain(p, frequency) / 2
-    output = ino * np.abs(loaded_output(p, frequency)) ** 2
-    return output / (np.abs(transfer) ** 2 * 4 * BOLTZMANN * NOISE_KELVIN * SOURCE_OHM)
+def noise_shapes(p, frequency):
+    """F - 1 against a 290 K source for a unit density of each noise source of the model.
+
+    The columns belong to eni (a voltage in series with the input, which
+    the source's own path carries), inm (a current into the interstage
+    tank) and ino (a current at rfout).
+    """
+    f = np.asarray(frequency, dtype=float)
+    source = 4 * BOLTZMANN * NOISE_KELVIN * SOURCE_OHM
+    gate = np.abs(gate_transfer(p, f)) * p["gm"]
+    transfer = np.abs(voltage_gain(p, f) / 2)
+    return np.column_stack([
+        np.full(f.shape, 1 / source),
+        1 / (gate**2 * source),
+        np.abs(loaded_output(p, f)) ** 2 / (transfer**2 * source),
+    ])
+
+
+def noise_factor_excess(p, frequency, densities=None):
+    """F - 1 from the densities of eni, inm and ino, against a 290 K source."""
+    densities = [p[name] for name in NOISE_PARAMETERS] if densities is None else densities
+    return noise_shapes(p, frequency) @ np.asarray(densities, dtype=float)
 
 
 def iip3_amplitude(a1, a3):
@@ -95,11 +110,45 @@ def iip3_amplitude(a1, a3):
     return math.sqrt(4 * abs(a1) / (3 * abs(a3)))
 
 
-def iip3_dbm(p, frequency):
-    """Available source power at the intercept, from the model's own equations."""
-    gate = abs(gate_transfer(p, frequency))
-    source_amplitude = iip3_amplitude(1.0, p["a3"]) / gate
-    return 10 * math.log10(source_amplitude**2 / (8 * SOURCE_OHM) / 1e-3)
+def source_dbm(amplitude):
+    """Available power of a 50 Ohm source of this open-circuit amplitude, in dBm."""
+    return 10 * math.log10(amplitude**2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def intercept_dbm(source_amplitude, fundamentals, products):
+    """IIP3 of one tone in dBm from the mean output amplitudes of the fundamentals and third-order products."""
+    fundamental = float(np.mean(_check(fundamentals, "fundamentals")))
+    product = float(np.mean(_check(products, "products")))
+    if not (source_amplitude > 0 and fundamental > 0):
+        raise FitError("a tone's amplitude is not positive")
+    if not product > 0:
+        raise FitError("the third-order products are zero, so the intercept is undefined")
+    return source_dbm(source_amplitude) + 10 * math.log10(fundamental / product)
+
+
+def two_tone_amplitudes(p, source_amplitude, tones):
+    """Output amplitudes of the fundamentals and of the products at 2 f1 - f2 and 2 f2 - f1.
+
+    Each tone's gate amplitude meets the cubic of the first transconductance,
+    and each product leaves through the tanks at its own frequency. Small
+    signal: the fundamentals' own compression is left out.
+    """
+    low, high = tones
+    gate = [abs(gate_transfer(p, f)) * source_amplitude for f in tones]
+
+    def onward(f):
+        return p["gm"] * abs(interstage(p, f) * loaded_output(p, f))
+
+    fundamentals = np.array([gate[0] * onward(low), gate[1] * onward(high)])
+    cubic = 0.75 * abs(p["a3"]) * gate[0] * gate[1]
+    products = np.array([cubic * gate[0] * onward(2 * low - high), cubic * gate[1] * onward(2 * high - low)])
+    return fundamentals, products
+
+
+def two_tone_iip3_dbm(p, tones):
+    """IIP3 that a two-tone run with these tones reads from the model, from its equations."""
+    amplitude = 1e-3
+    return intercept_dbm(amplitude, *two_tone_amplitudes(p, amplitude, tones))
 
 
 # ---- the fit, one equation at a time ----
@@ -171,71 +220,45 @@ def fit_gain(frequency, gain, p, band=(5.6e9, 5.8e9), band_weight=4.0):
 
 
 def fit_noise(frequency, excess, p, load_kelvin):
-    """ino from F - 1 by least squares.
+    """eni, inm and ino from F - 1, by non-negative least squares on the relative error.
 
-    F - 1 is (ino + 4 k T / Rload) times a known factor: the bench's mixer
-    load resistor adds its own thermal noise at the corner's temperature,
-    which the model's bench adds again, so it is taken out of ino.
+    The bench's mixer load resistor adds its own thermal noise at the
+    corner's temperature, which the model's bench adds again, so it is taken
+    out first. The three sources reach the output through different parts
+    of the model, so together they follow the shape of F - 1 over the band.
     """
     frequency = _frequency(frequency)
     excess = _check(excess, "noise", frequency.shape).astype(float)
-    if np.any(excess < 0):
-        raise FitError("F - 1 is negative")
+    if np.any(excess <= 0):
+        raise FitError("F - 1 is not positive")
     if not load_kelvin > 0:
         raise FitError("the load temperature must be positive")
-    unit = noise_factor_excess(p, frequency, ino=1.0)
-    total = float(np.dot(unit, excess) / np.dot(unit, unit))
-    ino = total - 4 * BOLTZMANN * load_kelvin / LOAD_OHM
-    if ino <= 0:
-        raise FitError(f"the fitted noise density {ino:.4g} A^2/Hz is not positive")
-    return {"ino": ino}
+    shapes = noise_shapes(p, frequency)
+    added = excess - shapes[:, 2] * 4 * BOLTZMANN * load_kelvin / LOAD_OHM
+    if np.any(added <= 0):
+        raise FitError("the mixer load alone makes more noise than the amplifier")
+
+    # Scale each column to order one, because the densities differ by about 1e3.
+    scale = shapes.max(axis=0)
+    weighted = shapes / scale / excess[:, None]
+    densities, _ = nnls(weighted, added / excess)
+    densities = densities / scale
+    if not np.any(densities > 0):
+        raise FitError("no noise source is left in the fit")
+    return dict(zip(NOISE_PARAMETERS, (float(value) for value in densities)))
 
 
-def fit_third_order(source_amplitude, output_amplitude, p, frequency, compression_db=1.0):
-    """a3 of the cubic that compresses by compression_db where the stepped tone does.
+def fit_third_order(iip3_dbm, p, tones):
+    """a3 that gives the two-tone IIP3 read from the transistors with the same tones.
 
-    For gm (A + 3/4 a3 A^3) of the gate amplitude A, the gain of each step
-    over that of the smallest step (amplitude A0) is r, and
-    1 - r = 3/4 |a3| (A^2 - r A0^2). That line is read between the two steps
-    around the compression point, so a cubic gives back its own a3, and a
-    circuit gets the cubic through its own 1 dB compression point. A stage
-    that the steps compress by less gets the cubic through its most
-    compressed step.
+    The products scale with a3 and the fundamentals do not, so the intercept
+    falls by 10 dB for each decade of a3, and a3 follows from the model's
+    intercept at a3 = -1.
     """
-    source = _check(source_amplitude, "source amplitude").astype(float)
-    output = _check(output_amplitude, "output amplitude", source.shape).astype(float)
-    if source.ndim != 1 or source.size < 3:
-        raise FitError("the stepped tone needs at least 3 steps")
-    if np.any(source <= 0) or np.any(output <= 0):
-        raise FitError("an amplitude is not positive")
-    order = np.argsort(source)
-    source, output = source[order], output[order]
-    if np.any(np.diff(source) <= 0):
-        raise FitError("two steps have the same source amplitude")
-
-    # compression of each step against the smallest
-    ratio = (output / source) / (output[0] / source[0])
-    gate = abs(gate_transfer(p, frequency)) * source
-    x = gate**2 - ratio * gate[0] ** 2
-    y = 1 - ratio
-    target = 1 - 10 ** (-compression_db / 20)
-    beyond = np.flatnonzero(y >= target)
-
-    # Take the cubic through the most compressed step when none reaches the point,
-    # as long as that step is compressed by a readable amount.
-    if beyond.size == 0:
-        most = int(np.argmax(y))
-        if y[most] < 1 - 10 ** (-LEAST_COMPRESSION_DB / 20) or x[most] <= 0:
-            raise FitError(f"the gain falls by {-20 * math.log10(ratio.min()):.3f} dB at most, too little to read a third-order term")
-        return {"a3": -y[most] / (0.75 * x[most])}
-    index = beyond[0]
-
-    # read the line between the steps on either side
-    share = (target - y[index - 1]) / (y[index] - y[index - 1])
-    at = x[index - 1] + share * (x[index] - x[index - 1])
-    if not at > 0:
-        raise FitError("the compression point lies below the smallest step")
-    return {"a3": -target / (0.75 * at)}
+    if not math.isfinite(iip3_dbm):
+        raise FitError("the IIP3 is not finite")
+    unit = two_tone_iip3_dbm(dict(p, a3=-1.0), tones)
+    return {"a3": -(10 ** ((unit - iip3_dbm) / 10))}
 
 
 def fit_range(data, load_kelvin):
@@ -249,5 +272,5 @@ def fit_range(data, load_kelvin):
     p.update(fit_output(data["frequency"], data["zout"]))
     p.update(fit_gain(data["frequency"], data["gain"], p))
     p.update(fit_noise(data["noise_frequency"], data["noise_excess"], p, load_kelvin))
-    p.update(fit_third_order(data["tone_source"], data["tone_output"], p, data["tone_frequency"]))
+    p.update(fit_third_order(data["two_tone"]["iip3_dbm"], p, data["two_tone"]["tones"]))
     return p

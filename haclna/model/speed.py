@@ -26,17 +26,18 @@ def main():
     # fit a card at this corner, as the model bench does
     print("speed: simulating the transistors and fitting the model", flush=True)
     transistor = decks.transistor_device(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bench.ROOT)
-    measured = bench.simulate(folder, "transistors", transistor, vdd, bench.TRANSISTOR_OPTIONS)
+    measured = bench.simulate_transistors(folder, transistor, vdd)
     card = bench.fit(measured, 273.15 + float(os.environ["SIGNOFF_TEMP"]))
 
-    # run the same low-range stepped tone on the model
-    print("speed: running the stepped tone on the model", flush=True)
+    # run the same low-range two-tone on the model
+    print("speed: running the two-tone on the model", flush=True)
     device = decks.model_device(bench.OSDI, card)
-    top = bench.first_top_dbm(bench.gain_at(measured["lo"], decks.TONE_HZ), True)
-    where = decks.run(folder, "model_tone_low", decks.tone_deck(device, vdd, True, top, bench.MODEL_OPTIONS))
-    decks.read_tone(where, top)
+    amplitude = decks.amplitude_of_dbm(bench.TWO_TONE_DBM["lo"])
+    deck = decks.two_tone_deck(device, vdd, True, amplitude, decks.TRANSISTOR_TWO_TONE, bench.MODEL_OPTIONS)
+    where = decks.run(folder, "model_two_tone_low", deck)
+    decks.read_two_tone(where, amplitude, decks.TRANSISTOR_TWO_TONE)
 
-    transistors = cpu_seconds(folder / "transistors_tone_low")
+    transistors = cpu_seconds(folder / "transistors_two_tone_low")
     model = cpu_seconds(where)
     report("cpu_transistors_s", transistors)
     report("cpu_model_s", model)
