@@ -347,3 +347,20 @@ def write_sweeps(folder):
         np.savetxt(folder / f"forward_{name}.txt", forward, header="frequency rin_re rin_im out_re out_im", comments="")
         output = np.column_stack([frequency, np.full(points, 200.0), np.zeros(points)])
         np.savetxt(folder / f"output_{name}.txt", output, header="frequency z_re z_im", comments="")
+
+
+def test_operating_point_reads_node_voltages(tmp_path):
+    (tmp_path / "op.txt").write_text("rfout = 0.000000e+00\nvdd = 1.190778e+00\nndut#g = 0.0\nvsup#branch = -9.2e-03\n")
+    assert decks.read_operating_point(tmp_path) == {"rfout": 0.0, "vdd": pytest.approx(1.190778)}
+
+
+def test_truncated_operating_point_fails(tmp_path):
+    (tmp_path / "op.txt").write_text("rfout = 0.000000e+00\n")
+    with pytest.raises(decks.SimulationError):
+        decks.read_operating_point(tmp_path)
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    (tmp_path / "op.txt").write_text("rfout = 0.000000e+00\nvdd = 1.19O778e+00\n")
+    with pytest.raises(decks.SimulationError):
+        decks.read_operating_point(tmp_path)

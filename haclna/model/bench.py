@@ -3,6 +3,7 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -49,22 +50,29 @@ def simulate(folder, prefix, device, vdd, options, two_tone_amplitudes, plan):
         deck = decks.two_tone_deck(device, vdd, low, amplitude, plan, options)
         return decks.read_two_tone(decks.run(folder, f"{prefix}_two_tone_{name}", deck), amplitude, plan)
 
-    # Queue the two-tones first, because they are the long runs.
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tones = {
-            suffix: pool.submit(two_tone, name, low, two_tone_amplitudes[suffix])
-            for suffix, name, low in RANGES
-            if suffix in two_tone_amplitudes
-        }
-        ac = pool.submit(decks.run, folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
-        noise = pool.submit(decks.run, folder, f"{prefix}_noise", decks.noise_deck(device, vdd))
+    def sweeps():
+        ac = decks.run(folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
+        nodeset = decks.read_operating_point(ac)
+        return ac, decks.run(folder, f"{prefix}_noise", decks.noise_deck(device, vdd, nodeset))
 
-    data = {"idd": decks.read_supply_current(ac.result())}
+    # Run the first two-tone beside the sweeps, which run in turn because the noise deck starts
+    # from the ac deck's operating point.
+    jobs = [
+        (suffix, partial(two_tone, name, low, two_tone_amplitudes[suffix]))
+        for suffix, name, low in RANGES
+        if suffix in two_tone_amplitudes
+    ]
+    jobs.insert(1, ("sweeps", sweeps))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(job) for key, job in jobs}
+    ac, noise = futures.pop("sweeps").result()
+
+    data = {"idd": decks.read_supply_current(ac)}
     for suffix, name, low in RANGES:
-        data[suffix] = decks.read_ac(ac.result(), name)
-        data[suffix].update(decks.read_noise(noise.result(), name))
-        if suffix in tones:
-            data[suffix]["two_tone"] = tones[suffix].result()
+        data[suffix] = decks.read_ac(ac, name)
+        data[suffix].update(decks.read_noise(noise, name))
+        if suffix in futures:
+            data[suffix]["two_tone"] = futures[suffix].result()
     return data
 
 

@@ -98,7 +98,7 @@ def _deck(title, device, vdd, body, control, options=""):
 def ac_deck(device, vdd, options=""):
     """Forward and output sweeps in both ranges, and the supply current."""
     start, stop, points = SWEEP
-    control = ["op", "let idd = -i(vsup)", "print idd"]
+    control = ["op", "let idd = -i(vsup)", "print idd", "print all > op.txt"]
     for suffix, name, low in RANGES:
         control += [
             f"alter vrange dc = {vdd if low else 0.0:g}",
@@ -121,10 +121,16 @@ def ac_deck(device, vdd, options=""):
     return _deck("model bench: ac sweeps", device, vdd, body, control, options)
 
 
-def noise_deck(device, vdd):
-    """Input-referred noise of every range. .noise runs on the default solver."""
+def noise_deck(device, vdd, nodeset):
+    """Input-referred noise of every range. .noise runs on the default solver.
+
+    nodeset holds the node voltages of the ac deck's operating point, because
+    the default solver's own gmin and source stepping fail on the extracted
+    core at ss_m40C_0v9_pbcs, where KLU converges.
+    """
     start, stop, points = NOISE_SWEEP
     body = "Vs src 0 dc 0 ac 1\nVrange range 0 dc 0\n"
+    body += "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodeset.items())
     control = []
     for number, (suffix, name, low) in enumerate(RANGES):
         # each .noise makes two plots, the spectrum first
@@ -205,6 +211,27 @@ def read_supply_current(where):
             except ValueError:
                 raise SimulationError(f"{where}: idd is not a number: {line.strip()}") from None
     raise SimulationError(f"{where}: the ac deck printed no idd")
+
+
+def read_operating_point(where):
+    """Node voltages of the ac deck's operating point, from op.txt; branch currents and device-internal nodes left out."""
+    path = Path(where) / "op.txt"
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    voltages = {}
+    for line in path.read_text(errors="replace").splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=":
+            continue
+        if "#" in parts[0] or parts[0].endswith("branch"):
+            continue
+        try:
+            voltages[parts[0]] = float(parts[2])
+        except ValueError:
+            raise SimulationError(f"{path}: {parts[0]} is not a number: {line.strip()}") from None
+    if "rfout" not in voltages or "vdd" not in voltages:
+        raise SimulationError(f"{path}: the operating point lacks rfout or vdd")
+    return voltages
 
 
 def read_ac(where, name):
