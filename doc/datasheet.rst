@@ -233,12 +233,26 @@ and 20.7 dB at ss_m40C_0v9.
      - 0.057 dB
      - ff_125C_0v9
      - model against extracted
+   * - Model against transistors, IIP3
+     - two-tone, each range
+     - at most 1.0 dB
+     - 0.15 to 0.17 dB
+     - 0.24 dB
+     - ss_m40C_1v32
+     - model against extracted
+   * - Model against transistors, noise figure
+     - greatest difference over the band, each range
+     - at most 0.2 dB
+     - 0.0001 dB
+     - 0.026 dB
+     - ss_m40C_0v9
+     - model against extracted
    * - IIP3, low range, stretch
-     - from the model
+     - from the model's two-tone
      - at least -10 dBm
-     - -7.4 dBm
-     - -9.5 dBm
-     - ff_125C_0v9
+     - -11.05 dBm (unmet)
+     - -13.23 dBm
+     - ss_m40C_1v32
      - model
    * - Model gain, high range
      - least over the band
@@ -251,7 +265,7 @@ and 20.7 dB at ss_m40C_0v9.
      - slow corners at 125 C and 0.9 V
      - at most 5.0 dB
      -
-     - 4.25 dB
+     - 3.96 dB
      - ss_125C_0v9
      - model
 
@@ -312,17 +326,20 @@ model/haclna.va is a Verilog-A model of the amplifier with the coils, with
 the same pins as haclna. ``make model`` compiles it with OpenVAF into
 build/model/haclna.osdi. For each range it carries a series R, L and C at the
 input, a transconductance from the voltage across that C with a third-order
-term, a unit-peak interstage tank, a 1 S stage into an output tank, and a
-white output noise current. ``low_range`` above vdd/2 selects the low range's
-parameters.
+term, a unit-peak interstage tank, a 1 S stage into an output tank, and three
+white noise sources: a voltage in series with the input, a current into the
+interstage tank and a current at the output. ``low_range`` above vdd/2
+selects the low range's parameters.
 
 The model bench fits the parameters at each corner from simulations of the
 extracted core: ac sweeps from 4.7 to 6.7 GHz for the input, gain and output
-impedance, .noise over the band, and a stepped tone at 5.7 GHz for the
-third-order term. The third-order term is the cubic that compresses by 1 dB
-where the stepped tone does, so the model's IIP3 lies 9.6 dB above the
-extracted core's P1dB. No two-tone test of the transistors was run. To get the
-parameter card of a corner, run
+impedance, .noise over the band for the three noise densities, and a
+two-tone of each range for the third-order term. The two-tone drives 5.6 and
+5.7 GHz at -40 dBm a tone and reads the products at 5.5 and 5.8 GHz over a
+10 ns window that starts after 4 ns. a3 is set so that the model's equations
+read the transistors' intercept with the same tones. The model's own IIP3
+(row iip3) comes from a two-tone of the compiled model 20 MHz apart, 30 dB
+under its intercept. To get the parameter card of a corner, run
 
 ::
 
@@ -341,7 +358,7 @@ the card with
    Ndut rfin rfout low_range vdd vss haclna_card
 
 The table gives the parameters of each range, with the values that the model
-bench fitted at tt_27C_1v2 in the CI run of 2026-12-24. The suffix ``_hi`` names
+bench fitted at tt_27C_1v2. The suffix ``_hi`` names
 the high range and ``_lo`` the low range.
 
 .. list-table::
@@ -400,13 +417,23 @@ the high range and ``_lo`` the low range.
    * - a3_hi, a3_lo
      - third-order term of the transconductance
      - 1/V^2
-     - -12.6
-     - -4.083
+     - -9.260
+     - -9.460
+   * - eni_hi, eni_lo
+     - input noise voltage density
+     - V^2/Hz
+     - 3.567e-19
+     - 1.897e-19
+   * - inm_hi, inm_lo
+     - interstage noise current density
+     - A^2/Hz
+     - 1.372e-21
+     - 7.738e-22
    * - ino_hi, ino_lo
      - output noise current density
      - A^2/Hz
-     - 4.229e-21
-     - 1.518e-21
+     - 6.799e-22
+     - 4.488e-22
    * - idd
      - supply current, both ranges
      - mA
@@ -414,10 +441,49 @@ the high range and ``_lo`` the low range.
      - 9.222
 
 With these cards the model's gain at 5.7 GHz lies within 0.057 dB of the
-extracted core's at every corner (row model_agreement). The model's noise
-current is white and sits at the output, so its noise figure follows the
-gain's slope across the band and reads up to 0.3 dB above the extracted
-core's at the band edges (4.25 against 3.97 dB at ss_125C_0v9). The speed bench (``signoff sim signoff/haclna.toml speed --corner tt_27C_1v2``, run by no row) runs the same low-range stepped tone on both: on 2026-12-24 it took 104.9 CPU seconds on the extracted transistors and 0.157 s on the model, a ratio of 668.
+extracted core's at every corner (row model_agreement), its noise figure
+within 0.026 dB over the band (row model_nf_agreement), and its IIP3 within
+0.24 dB of the transistors' two-tone (row model_iip3_agreement). The table
+gives the low range's IIP3 at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors' two-tone (dBm)
+     - Model (dBm)
+   * - tt_27C_1v2
+     - -10.90
+     - -11.05
+   * - ss_125C_0v9
+     - -8.23
+     - -8.41
+   * - ss_m40C_0v9
+     - -12.85
+     - -13.04
+   * - ff_m40C_1v32
+     - -10.37
+     - -10.32
+   * - ss_125C_0v9_rbcs
+     - -7.88
+     - -8.04
+   * - ff_125C_0v9
+     - -7.46
+     - -7.45
+   * - ff_m40C_1v32_rwcs
+     - -12.04
+     - -12.26
+   * - ss_m40C_0v9_pbcs
+     - -12.43
+     - -12.44
+   * - ss_m40C_1v32
+     - -13.00
+     - -13.23
+
+The speed bench (``signoff sim signoff/haclna.toml speed --corner
+tt_27C_1v2``, run by no row) runs the same low-range two-tone on both: it
+took 37.3 CPU seconds on the extracted transistors and 0.154 s on the model,
+a ratio of 242.
 
 S-parameters
 ------------

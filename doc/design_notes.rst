@@ -325,3 +325,184 @@ CI over its 30 minutes with the model
    steps its tone at 16 points a period, and the model's noise row, which
    the fault fails, is held at the two slow corners at 125 C, where the
    extracted core's noise figure is highest.
+
+Model's third-order term taken from the compression point
+   The model's a3 was the cubic through the stepped tone's 1 dB point, so its
+   IIP3 lay 9.6 dB above the extracted core's P1dB by construction and was
+   never compared with the transistors. A two-tone of the extracted core's
+   low range (5.65 and 5.70 GHz at -36 and -30 dBm a tone, products read by
+   an exact-bin DFT over 10 to 30 ns, slope about 2.9) gave an IIP3 of about
+   -11.7 dBm at tt_27C_1v2, -8.1 dBm at ff_125C_0v9 and -13.5 dBm at
+   ss_m40C_0v9, where the model printed -7.4, -9.5 and -2.0 dBm. The model
+   bench now runs a short two-tone of the transistors in each range and
+   fits a3 so that the model's equations read the same intercept with the
+   same tones. It prints the transistors' intercept beside the model's own
+   two-tone. The stepped tone is gone, because the p1db bench reads the
+   compression point.
+
+Model noise figure above the transistors'
+   The model's added noise was one white current at rfout, whose share of
+   F - 1 follows the output tank alone. Its noise figure read above the
+   extracted core's at every corner (2.84 against 2.65 dB at tt_27C_1v2,
+   4.25 against 3.97 dB at ss_125C_0v9, 3.87 against 3.49 dB at ff_125C_0v9).
+   The model now has three white sources, a voltage in series with the input,
+   a current into the interstage tank and a current at rfout, and the fit
+   takes their densities by non-negative least squares on the relative error
+   of F - 1 over the band. Two sources (interstage and output) still left up
+   to 0.02 dB of error, and three leave under 0.004 dB on the extracted data
+   of tt_27C_1v2 and ss_125C_0v9. A simulation of the compiled model with a
+   known card gives all three densities back within 1e-5.
+
+Two-tone read before the tanks settled
+   With 3 ns from the start of the tones to the window, the low range's
+   intercept read -11.27 dBm at tt_27C_1v2, against -10.86 to -10.87 dBm
+   after 4, 5, 6 and 10 ns. The tanks' own ringing from the start still
+   reached the product bins, which lie 58 dB under the tones. The window now
+   starts after 4 ns, about ten time constants of the loaded tanks.
+
+High range's two-tone too close to the floor
+   At -46 dBm a tone the high range's products lay 70 dB under the tones, and
+   the first short two-tone read -11.09 dBm against -10.34 dBm for the slow
+   reference. Both ranges' intercepts lie near -11 dBm, so both now run at
+   -40 dBm a tone.
+
+Two-tone 200 MHz apart misread the tanks
+   Tones at 5.6 and 5.8 GHz fit a 5 ns window, but they read the low range's
+   intercept 0.55 dB above the reference, where the model's own tanks give
+   0.87 dB for the same change. With tones 100 MHz apart the transistors and
+   the model's tanks agree to 0.01 dB (0.12 dB each), so the bench uses 5.6
+   and 5.7 GHz and a 10 ns window.
+
+Two-tone reader gave an intercept for a linear stage
+   The spline of tone_amplitude leaves about 1.5e-7 of each tone in the
+   product bins, so a linear stage read an intercept about 68 dB above its
+   tones. The reader now refuses products under 1e-6 of the tones.
+
+Noise deck stuck at ss_m40C_0v9_pbcs
+   At the slow cold corner with the passives at bcs the noise deck's
+   operating point failed gmin and source stepping on the default solver and
+   was still in its transient operating point after 5 minutes, where the ac
+   deck's KLU converged in 23 s. The ac deck now writes its operating point,
+   and the noise deck starts from it by .nodeset. It then ran both ranges in
+   6.7 s.
+
+Model bench over its CPU budget
+   With the stepped tones the bench took about 250 CPU seconds a corner, 93
+   and 123 s of them in the two tones. The first two-tone at 20 points a
+   period with one noise deck a range took 142.6 s of ngspice at
+   tt_27C_1v2, 154 s with signoff's own work. The two-tone now runs at 16
+   points a period and one noise deck serves both ranges.
+
+Compiled model older than its source
+   After a fresh checkout the model bench refused to run, because the
+   checkout left build/model/haclna.osdi older than model/haclna.va. Run
+   ``make model`` first.
+
+Two-tone shortcuts against a slow reference
+   Each shortcut of the transistors' two-tone was checked once at
+   tt_27C_1v2 on the extracted core against a slow reference: tones at 5.65
+   and 5.70 GHz, 10 ns of settling, a 20 ns window and 32 points a period.
+   The table gives the intercept that each run read and its CPU time. The
+   bench's own run reads 0.09 dB above the reference in the low range and
+   0.05 dB above it in the high range, and its products rise with a slope of
+   2.93 like the reference's, so the fundamentals still lie in the
+   third-order region at -40 dBm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Range
+        - Tones (GHz)
+        - Settling (ns)
+        - Window (ns)
+        - Points a period
+        - Level (dBm a tone)
+        - IIP3 (dBm)
+        - CPU (s)
+      * - low
+        - 5.65, 5.70
+        - 10
+        - 20
+        - 32
+        - -40, -34
+        - -10.99, -10.76
+        - 144, 136
+      * - high
+        - 5.65, 5.70
+        - 10
+        - 20
+        - 32
+        - -46, -40
+        - -10.34, -10.34
+        - 145, 151
+      * - low
+        - 5.6, 5.7
+        - 10
+        - 10
+        - 20
+        - -40
+        - -10.87
+        - 68
+      * - low
+        - 5.6, 5.7
+        - 3, 4, 5, 6
+        - 10
+        - 20
+        - -40
+        - -11.27, -10.86, -10.87, -10.85
+        - 45 to 54
+      * - low
+        - 5.6, 5.7
+        - 3
+        - 10
+        - 16, 20, 32
+        - -40
+        - -11.16, -11.27, -11.20
+        - 41, 45, 72
+      * - low
+        - 5.6, 5.7
+        - 5
+        - 10
+        - 20
+        - -34
+        - -10.67
+        - 46
+      * - low
+        - 5.6, 5.8
+        - 3, 5
+        - 5
+        - 20
+        - -40
+        - -10.54, -10.44
+        - 36, 32
+      * - high
+        - 5.6, 5.7
+        - 3
+        - 10
+        - 20
+        - -46
+        - -11.09
+        - 38
+      * - low, bench
+        - 5.6, 5.7
+        - 4
+        - 10
+        - 16
+        - -40
+        - -10.90
+        - 35
+      * - high, bench
+        - 5.6, 5.7
+        - 4
+        - 10
+        - 16
+        - -40
+        - -10.29
+        - 34
+
+   The CPU times vary by about 20 % with the load of the machine. The bench's
+   two-tone and the reference read the products of a range 100 and 50 MHz
+   apart, so the intercept differs by the tanks' slope across the products.
+   The model's own tanks give 0.12 dB for that change, and the model's IIP3
+   (20 MHz apart) reads 0.15 to 0.17 dB under the bench's two-tone at
+   tt_27C_1v2.

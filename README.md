@@ -28,7 +28,7 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 ## Results
 
-Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The [datasheet](doc/datasheet.rst) gives every row with its curves.
+Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The model rows come from later runs of the model bench alone (`signoff sim signoff/haclna.toml model --corner CORNER --samples 0`) at all nine corners, made after its third-order term was fitted to a two-tone of the transistors. No whole CI run has been made since. The [datasheet](doc/datasheet.rst) gives every row with its curves.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -46,10 +46,14 @@ Every row is judged on the extracted core: `signoff/haclna.toml` simulates the n
 | Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.7 | 27.7 | tt_27C_1v2 | extracted |
 | Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.2 | ss_m40C_0v9 | extracted |
 | Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.035 to 0.050 | 0.057 | ff_125C_0v9 | model against extracted |
-| IIP3, low range, stretch (dBm) | at least -10 | -7.4 | -9.5 | ff_125C_0v9 | model |
+| Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.15 to 0.17 | 0.24 | ss_m40C_1v32 | model against extracted |
+| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 | 0.026 | ss_m40C_0v9 | model against extracted |
+| IIP3, low range, stretch (dBm) | at least -10 | -11.05 (unmet) | -13.23 | ss_m40C_1v32 | model |
 | Noise figure at typical, stretch (dB) | at most 3.5 | 2.65 | 2.65 | tt_27C_1v2 | extracted |
 | Model gain, high range (dB) | at least 10 | 27.7 | 20.8 | ss_m40C_0v9 | model |
-| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.25 | ss_125C_0v9 | model |
+| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 3.96 | ss_125C_0v9 | model |
+
+The stretch row for IIP3 is met only at the three hot corners at 0.9 V. The transistors' own two-tone reads -10.90 dBm at tt_27C_1v2 and -13.00 dBm at ss_m40C_1v32 in the low range. Before the two-tone fit the model's IIP3 was set 9.6 dB above the compression point and read -7.4 dBm at tt_27C_1v2.
 
 The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints.
 
@@ -59,7 +63,7 @@ The core is 347 by 346 um. The input stage sits on the west edge with M1's sourc
 
 ## Behavioural model
 
-`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, an output noise current and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac, noise and stepped-tone simulations of the extracted core and writes the fitted card into its run folder. The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range stepped tone on both: on 2026-12-24 it took 104.9 CPU seconds on the extracted transistors and 0.157 s on the model, a ratio of 668.
+`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, three white noise sources (at the input, in the interstage tank and at the output) and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac and noise sweeps of the extracted core and to a two-tone of each range (5.6 and 5.7 GHz at -40 dBm a tone), and writes the fitted card into its run folder. It prints the transistors' two-tone IIP3 beside the model's, and the greatest difference of the noise figures over the band. It takes 92 to 132 CPU seconds a corner (83 to 119 s of them in ngspice). The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range two-tone on both: it took 37.3 CPU seconds on the extracted transistors and 0.154 s on the model, a ratio of 242.
 
 ## Running it
 
