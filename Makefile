@@ -56,6 +56,16 @@ crossings:
 	done
 	cat build/crossings.log
 
+# operating point of the extracted core at the 48 combinations of process, supply, temperature
+# and passives, outside CI; OP_JOBS runs at once
+.PHONY: op-sweep
+
+OP_JOBS ?= 2
+
+op-sweep: build/gds/haclna_core.gds
+	signoff extract signoff/haclna.toml haclna_core
+	$(PYTHON) -m haclna.opsweep --netlist build/extracted/haclna_core.spice --out build/opsweep --jobs $(OP_JOBS)
+
 # curves and S-parameters of the extracted core, outside CI
 .PHONY: plots touchstone
 

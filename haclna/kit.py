@@ -24,12 +24,17 @@ def pdk_root():
 def model_lines(corner):
     """Return the .lib lines that load one corner of the kit."""
     settings = CORNERS[corner]
+    return section_lines(settings["process"], settings["res"], settings["cap"], settings["temp"])
+
+
+def section_lines(process, res, cap, temp):
+    """Return the .lib lines of one MOS, resistor and capacitor section, and the temperature."""
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
     return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{settings['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{settings['res']}",
-        f".lib {models / 'cornerCAP.lib'} cap_{settings['cap']}",
-        f".temp {settings['temp']}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp}",
     ]
 
 
