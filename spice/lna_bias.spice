@@ -22,7 +22,7 @@ XMN1_12 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
 XMN1_13 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
 XMN1_14 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
 XMN1_15 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
-XMN1_16 pair_drain1 nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2
+XMN1_16 nbias nbias vss vss sg13_lv_nmos w=5u l=0.15u ng=2 $ diode cell, sinks about 1/12 of the branch through the shift string
 XMN2_1 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16 $ sixteen cells of 16 x 2.5 um, 8 x MN1, IR of 75 mV at tt holds the core's mismatch near 1.5 %
 XMN2_2 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
 XMN2_3 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
@@ -39,23 +39,27 @@ XMN2_13 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
 XMN2_14 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
 XMN2_15 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
 XMN2_16 pair_drain2 nbias core_source vss sg13_lv_nmos w=40u l=0.15u ng=16
-XRCORE core_source vss vss rppd w=4u l=13.3u b=0 $ 870 Ohm, 86 uA a branch at tt, 4 um wide so its own mismatch stays near 0.15 %
+XRCORE core_source vss vss rppd w=4u l=12.4u b=0 $ 820 Ohm, 86 uA a branch at tt, 4 um wide so its own mismatch stays near 0.15 %
 
-* cascodes, gates lifted above nbias by Rcascode
-* Both pair drains sit I x Rcascode higher than the cascodes alone would hold them. That drop rises with temperature like VDSsat, so MN2 keeps its margin at ff_125C_0v9.
-XRCASCODE cascode_gate nbias vss rppd w=4u l=10.6u b=0 $ 700 Ohm, about 60 mV at tt and 75 mV at 125 C
-XMC1 nbias cascode_gate pair_drain1 vss sg13_lv_nmos w=100u l=0.3u ng=10 $ 1/16 of MC2, holds MN1 about 30 mV under MN2's VDS so MN1 stays saturated at ff_125C_0v9
+* cascodes and the shift string
+* MC1 and MN1 must both fit under the top of the left branch, and nbias alone (0.29 V at ff_125C_0v9) is less than their two VDSsat.
+* The diode cell of MN1 draws its share of the branch through XRSHIFT and XRCASCODE, so stack_top sits that drop above nbias. The drop is PTAT like VDSsat.
+XRSHIFT stack_top cascode_gate vss rppd w=0.5u l=14.5u b=0 $ 7.5 kOhm, with XRCASCODE lifts stack_top 126 mV above nbias at tt and 135 mV at ff_125C_0v9
+XRCASCODE cascode_gate nbias vss rppd w=0.5u l=19u b=0 $ 9.8 kOhm, MC2's gate 71 mV above nbias at tt, splits the right stack's headroom between MN2 and MC2 at the hot 0.9 V corners
+XMC1 stack_top stack_top pair_drain1 vss sg13_lv_nmos w=100u l=0.3u ng=10 $ diode, its VGS less VDSsat is at least 47 mV at every corner
 XMC2 pbias cascode_gate pair_drain2 vss sg13_lv_nmos w=1600u l=0.3u ng=160 $ 0.3 um keeps its threshold 70 mV under the pair's at every process corner, wide for a low VGS
 
 * core PMOS at 1.8 uA a finger at tt, the most fingers that fit the mirror row, so MC2 keeps its margin at 0.9 V
 * Keep PMOS fingers at 10 um or less. Fingers of 30 um raise the threshold by 80 mV and the core runs out of headroom at 0.9 V.
-XMP1 cascode_gate pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ 48 fingers of 10 um
+XMP1 stack_top pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ 48 fingers of 10 um
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w={core_fingers*10u} l=2u ng={core_fingers} $ matches MP1
 
 * start-up
-XMS1 pbias start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls pbias low while the core is off
-XMS2 start nbias vss vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ short and narrow, so it releases the start-up only above the pair's threshold
-XMS3 start nbias vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ 0.08 uA at tt, under 0.2 % of the core current at every corner
+* While the core is off, pbias sits near vdd, so XMS3 holds start low and XMS1 drives nbias up. Once the core runs, XMS2 outruns XMS3 and lifts start to vdd.
+* start is active low so that the operating point's gmin stepping, which pulls every node towards vss, keeps the start-up on until the core carries it.
+XMS1 nbias start vdd vdd sg13_lv_pmos w=10u l=2u ng=1 $ injects into nbias, one mirror finger
+XMS2 start pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 $ senses the core current, 1/48 of a branch
+XMS3 start pbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 $ weak pull-down, at most 0.4 % of the core current once it runs (ff_m40C_1v32_rwcs)
 
 * M1 replica
 XMP3 vb1 pbias vdd vdd sg13_lv_pmos w={m1_mirror_fingers*10u} l=2u ng={m1_mirror_fingers} $ about 210 uA

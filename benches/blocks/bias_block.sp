@@ -71,7 +71,8 @@ save vb1 vb2 vb3 i(vbias) i(vm1) i(vm2) i(vm3)
 save @n.xm1_1.nsg13_lv_nmos[gm] @n.xm1_2.nsg13_lv_nmos[gm] @n.xm1_3.nsg13_lv_nmos[gm] @n.xm1_4.nsg13_lv_nmos[gm] @n.xm1_5.nsg13_lv_nmos[gm] @n.xm1_6.nsg13_lv_nmos[gm] @n.xm1_7.nsg13_lv_nmos[gm] @n.xm1_8.nsg13_lv_nmos[gm]
 save @n.xm2_1.nsg13_lv_nmos[gm] @n.xm2_2.nsg13_lv_nmos[gm] @n.xm2_3.nsg13_lv_nmos[gm] @n.xm2_4.nsg13_lv_nmos[gm] @n.xm2_5.nsg13_lv_nmos[gm] @n.xm2_6.nsg13_lv_nmos[gm] @n.xm2_7.nsg13_lv_nmos[gm] @n.xm2_8.nsg13_lv_nmos[gm]
 save @n.xm3_1.nsg13_lv_nmos[gm] @n.xm3_2.nsg13_lv_nmos[gm] @n.xm3_3.nsg13_lv_nmos[gm] @n.xm3_4.nsg13_lv_nmos[gm] @n.xm3_5.nsg13_lv_nmos[gm] @n.xm3_6.nsg13_lv_nmos[gm] @n.xm3_7.nsg13_lv_nmos[gm] @n.xm3_8.nsg13_lv_nmos[gm] @n.xm3_9.nsg13_lv_nmos[gm] @n.xm3_10.nsg13_lv_nmos[gm]
-save @n.xdut.xms3.nsg13_lv_pmos[ids] @n.xdut.xmc1.nsg13_lv_nmos[ids] @n.xdut.xmc2.nsg13_lv_nmos[ids]
+save @n.xdut.xms3.nsg13_lv_nmos[ids] @n.xdut.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmp2.nsg13_lv_pmos[ids]
+save x @n.xm3_1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmn1_1.nsg13_lv_nmos[vds] @n.xdut.xmn1_1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmn2_1.nsg13_lv_nmos[vds] @n.xdut.xmn2_1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmc1.nsg13_lv_nmos[vds] @n.xdut.xmc1.nsg13_lv_nmos[vdss]
@@ -103,8 +104,8 @@ echo "gm_m3_ms = $&gm_m3_ms"
 * report supply and start-up currents
 let idd_bias_ma = 1000*i(vbias)[last]
 let idd_total_ma = i_m1_ma + i_m2_ma + i_m3_ma + idd_bias_ma
-let core_ua = 1e6*(@n.xdut.xmc1.nsg13_lv_nmos[ids][last] + @n.xdut.xmc2.nsg13_lv_nmos[ids][last])
-let startup_pct = 100*abs(@n.xdut.xms3.nsg13_lv_pmos[ids][last])/(1e-6*core_ua)
+let core_ua = 1e6*(abs(@n.xdut.xmp1.nsg13_lv_pmos[ids][last]) + abs(@n.xdut.xmp2.nsg13_lv_pmos[ids][last]))
+let startup_pct = 100*abs(@n.xdut.xms3.nsg13_lv_nmos[ids][last])/(1e-6*core_ua)
 echo "idd_bias_ma = $&idd_bias_ma"
 echo "idd_total_ma = $&idd_total_ma"
 echo "core_ua = $&core_ua"
@@ -139,9 +140,11 @@ echo "settle_us = $&settle_us"
 * report the saturation margins of the core and mirror
 let margin_mn2_mv = 1000*(abs(@n.xdut.xmn2_1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn2_1.nsg13_lv_nmos[vdss][last]))
 let margin_mc2_mv = 1000*(abs(@n.xdut.xmc2.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc2.nsg13_lv_nmos[vdss][last]))
+let margin_mn1_mv = 1000*(abs(@n.xdut.xmn1_1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn1_1.nsg13_lv_nmos[vdss][last]))
+let margin_mc1_mv = 1000*(abs(@n.xdut.xmc1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc1.nsg13_lv_nmos[vdss][last]))
 let vds_margin_mv = min(margin_mn2_mv, margin_mc2_mv)
-let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmn1_1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmn1_1.nsg13_lv_nmos[vdss][last])))
-let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmc1.nsg13_lv_nmos[vds][last]) - abs(@n.xdut.xmc1.nsg13_lv_nmos[vdss][last])))
+let vds_margin_mv = min(vds_margin_mv, margin_mn1_mv)
+let vds_margin_mv = min(vds_margin_mv, margin_mc1_mv)
 let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp1.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp1.nsg13_lv_pmos[vdss][last])))
 let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp2.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp2.nsg13_lv_pmos[vdss][last])))
 let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp3.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp3.nsg13_lv_pmos[vdss][last])))
@@ -149,6 +152,12 @@ let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp4.nsg13_lv_pmos[vds]
 let vds_margin_mv = min(vds_margin_mv, 1000*(abs(@n.xdut.xmp5.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xmp5.nsg13_lv_pmos[vdss][last])))
 echo "margin_mn2_mv = $&margin_mn2_mv"
 echo "margin_mc2_mv = $&margin_mc2_mv"
+echo "margin_mn1_mv = $&margin_mn1_mv"
+echo "margin_mc1_mv = $&margin_mc1_mv"
 echo "vds_margin_mv = $&vds_margin_mv"
+
+* report node x above M3's VDSsat
+let x_margin_mv = 1000*(x[last] - @n.xm3_1.nsg13_lv_nmos[vdss][last])
+echo "x_margin_mv = $&x_margin_mv"
 .endc
 .end

@@ -1,12 +1,17 @@
 gain block bench
 .include $ROOT/spice/lna_gain.spice
 .include $ROOT/spice/lna_range.spice
+.include $ROOT/spice/lna_bias.spice
 .param l2=1.62n lout=2.2n
 
 * supplies and M3 gate bias
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vb3 vb3 0 0.5
+
+* bias generator, its vb3 read for the headroom of node x
+Vsupply supply 0 {vdd}
+Xbias vb1_bias vb2_bias vb3_bias supply 0 lna_bias
 
 * small-signal drive
 Vac vin 0 dc 0 ac 1
@@ -34,7 +39,7 @@ Rrange level low_range 1k
 set num_threads=1
 
 * keep only the nodes that the figures read
-save rfout d2 d3 xdut.gate xdut.x vdd2 vb3
+save rfout d2 d3 xdut.gate xdut.x vdd2 vb3 vb3_bias
 
 * set the gm of M3 at 3.0 mA, tt_27C_1v2
 let gmtarget = 0.038296
@@ -101,6 +106,19 @@ echo "vov_ma = $&vova"
 echo "x_margin = $&margin"
 echo "i_m3_rbcs_ma = $irbcs"
 echo "x_margin_rbcs = $rbcs"
+
+* repeat the operating point with vb3 from the bias generator, then restore it
+let vsearch = v(vb3)
+set vsearch = $&vsearch
+let vgen = v(vb3_bias)
+set vgen = $&vgen
+alter vb3 dc = $vgen
+op
+let i_m3_bias = 10*@n.xdut.xm3_1.nsg13_lv_nmos[ids]*1e3
+let margin_bias = v(xdut.x) - @n.xdut.xm3_1.nsg13_lv_nmos[vdss]
+echo "i_m3_bias_ma = $&i_m3_bias"
+echo "x_margin_bias = $&margin_bias"
+alter vb3 dc = $vsearch
 
 * measure the d2 tank, high range
 ac lin 701 3g 10g
