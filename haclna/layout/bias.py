@@ -36,17 +36,18 @@ def draw(canvas, design):
     resistors = [d for d in design.devices if d.block == block and d.model == "rppd"]
     design.used.update(id(d) for d in resistors)
 
-    # Collect cascodes, start-up and replicas
+    # Collect cascodes and replicas
     n2 = design.cells(design.take(block, "XMC1") + design.take(block, "XMC2"), CASCODE_FINGERS, gate_side="above")
-    n2 += design.cells(design.take(block, "XMS1") + design.take(block, "XMS2"), 10**6, gate_side="above")
     for prefix in ("XMR1", "XMR2", "XMR3"):
         n2 += design.cells(design.take(block, prefix), 10**6, gate_side="above")
     ms3 = design.one(block, "XMS3")
 
-    # Line up the mirrors between dummies
+    # Line up the mirrors between the start-up's two PMOS fingers
+    # The start-up fingers stand where the end dummies stood, so the row keeps its length.
     mirrors = [design.one(block, name) for name in ("XMP3", "XMP4", "XMP5", "XMP1", "XMP2")]
     p_row = design.cells(mirrors, PMOS_FINGERS, gate_side="above")
-    p_row = [design.dummy(mirrors[-1], 2, "vdd", "below")] + p_row + [design.dummy(mirrors[-1], 2, "vdd", "below")]
+    ends = [design.cells([design.one(block, name)], 1, gate_side="above") for name in ("XMS2", "XMS1")]
+    p_row = ends[0] + p_row + ends[1]
 
     # Derive the track sets
     below1 = nets_on(n1, "below", "vss")
@@ -102,10 +103,10 @@ def draw(canvas, design):
     if x_resistor > east:
         raise ValueError(f"bias resistors run to x = {x_resistor:.1f}")
 
-    # Draw the start-up PMOS east of N2
+    # Draw the start-up pull-down east of N2, each terminal to its nearest track
     ends = startup(c, design, ms3, west + Row.span(n2)[1] + 8.0, tier2 - 6.0)
-    for net, end in (("vdd", ends["source"]), (ms3.nets[0], ends["drain"]), (ms3.nets[1], ends["gate"])):
-        track = next(s[net] for s in sets.values() if net in s)
+    for net, end in ((ms3.nets[2], ends["source"]), (ms3.nets[0], ends["drain"]), (ms3.nets[1], ends["gate"])):
+        track = min((s[net] for s in sets.values() if net in s), key=lambda t: abs(t[1] - end[1]))
         c.box("Metal5", end[0], min(end[1], track[1]), end[2], max(end[3], track[3]))
         c.cuts("Metal4", end[0], track[1], end[2], track[3])
 
@@ -140,25 +141,28 @@ def draw(canvas, design):
 
 
 def startup(canvas, design, device, x, y):
-    """Draw the start-up PMOS from the kit's plain pmos cell, lying along x from (x, y).
+    """Draw the start-up's long device from the kit's plain cell, lying along x from (x, y).
 
-    Its 0.3 um finger is too narrow for a Via1 inside an RF cell's gate ring, so
+    Its narrow finger is too narrow for a Via1 inside an RF cell's gate ring, so
     the plain cell is contacted here at both ends and at the middle of its gate,
-    with two well ties above it. Return the Metal5 landings of its terminals.
+    with body ties above it along its length. Return the Metal5 landings of its
+    terminals.
     """
     c = canvas
     params = dict(device.params)
     if int(round(params.get("ng", 1))) != 1:
-        raise ValueError(f"{device.name}: the start-up PMOS is drawn with one finger only")
-    cell = design.kit.cell("pmos", pcell_request(device)[1])
+        raise ValueError(f"{device.name}: the start-up device is drawn with one finger only")
+    pmos = device.model == "sg13_lv_pmos"
+    cell = design.kit.cell("pmos" if pmos else "nmos", pcell_request(device)[1])
     c.place(cell, x, y)
-    active = max(shapes(cell, "Activ"), key=lambda b: b[2] - b[0])
-    length, width = active[2] - active[0], active[3] - active[1]
+    active = shapes(cell, "Activ")
+    length = max(b[2] for b in active) - min(b[0] for b in active)
+    width = max(b[3] for b in active) - min(b[1] for b in active)
     middle = x + length / 2
     ends = {}
 
     # Contact the gate below
-    c.box("GatPoly", middle - 0.5, y - 0.75, middle + 0.5, y - 0.1)
+    c.box("GatPoly", middle - 0.5, y - 0.75, middle + 0.5, y - 0.1 if pmos else y - 0.05)
     c.box("Cont", middle - 0.08, y - 0.62, middle + 0.08, y - 0.46)
     c.box("Metal1", middle - 0.25, y - 1.3, middle + 0.25, y - 0.41)
     ends["gate"] = c.box("Metal5", middle - 0.25, y - 1.3, middle + 0.25, y - 0.8)
@@ -172,13 +176,18 @@ def startup(canvas, design, device, x, y):
     ends["drain"] = (x + length + 0.12, y - 0.1, x + length + 0.62, y + 0.4)
     c.stack("Metal1", "Metal5", *ends["drain"])
 
-    # Tie the well to the source
-    tap = design.kit.cell("ntap1", {"w": "1u", "l": "1u"})
+    # Tie the body to the source, well ties for the PMOS, substrate ties every 10 um for the NMOS
     top = y + width + 0.6
-    for offset in (0.2, 0.7):
-        c.place(tap, x + offset * length - 0.5, top)
-    c.box("NWell", x - 0.31, y - 0.31, x + length + 0.31, top + 1.24)
-    c.box("Metal1", x - 0.62, top + 0.1, x + 0.7 * length + 0.5, top + 0.9)
+    if pmos:
+        tap = design.kit.cell("ntap1", {"w": "1u", "l": "1u"})
+        offsets = (0.2, 0.7)
+        c.box("NWell", x - 0.31, y - 0.31, x + length + 0.31, top + 1.24)
+    else:
+        tap = design.kit.cell("ptap1", {"w": "1u", "l": "1u"})
+        offsets = (0.0, 0.25, 0.5, 0.75, 1.0)
+    for offset in offsets:
+        c.place(tap, x + offset * (length - 1.0), top)
+    c.box("Metal1", x - 0.62, top + 0.1, x + max(offsets) * (length - 1.0) + 1.0, top + 0.9)
     c.box("Metal1", x - 0.62, y - 0.1, x - 0.12, top + 0.9)
     return ends
 
