@@ -45,13 +45,14 @@ signoff: all
 	signoff run signoff/haclna_core.toml
 
 # block benches at the crossing corners, on the schematic, outside CI
-CROSSINGS = ss_m40C_1v32 ff_125C_0v9 ss_125C_0v9_rbcs ff_m40C_1v32_rwcs
+CROSSINGS = ss_m40C_1v32 ff_125C_0v9 ss_125C_0v9_rbcs ff_m40C_1v32_rwcs ss_m40C_0v9_pbcs
 
 crossings:
 	mkdir -p build
 	: > build/crossings.log
 	for corner in $(CROSSINGS); do \
 	  signoff sim signoff/haclna.toml input_block gain_block bias_block noise_shares --schematic --corner $$corner \
+	    --samples 0 -j 1 --out build/signoff/crossings.$$corner \
 	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
 	done
 	cat build/crossings.log

@@ -56,6 +56,59 @@ Bias core out of saturation at the hot 0.9 V crossings
    the pull-up is 40 um long instead of 20 um (at most 0.51 %). The headroom
    of the core at 125 C and 0.9 V stays thin.
 
+Operating point lost at the slow cold corner with the passives at bcs
+   On the extracted core the operating point of the ac, noise and stability
+   benches failed at ss_m40C_0v9_pbcs. Dynamic gmin, true gmin and source
+   stepping all failed, and ngspice's transient operating point then ran past
+   30 minutes. ``make op-sweep`` on that core found the same failure at both
+   cap corners of ss, 0.9 V, -40 C with the resistors at bcs, and 46 of the 48
+   combinations converged. The circuit itself had one state there: with nbias
+   forced and swept, the current that the loop asks of the source crosses zero
+   once, at 0.507 V, with no hysteresis up or down. The stepping did not. A
+   shunt of 1e-12 to 1e-2 S from every bias node to vss, swept down and up,
+   left the core partly on (nbias 0.26 to 0.29 V) down to about 6e-6 S and
+   then jumped 200 mV, with 220 to 230 mV of hysteresis at both slow cold
+   corners at 0.9 V and under 1 mV at the others. The start-up drove pbias
+   low from a node that a 0.08 uA pull-up held high, so the shunt of the
+   stepping held it off, and the core, still in weak inversion at 0.39 V of
+   nbias when cold, could not carry itself against the shunt. The start-up is
+   now active low: XMS3, with its gate at pbias, holds start low while the
+   core is off, XMS1 drives nbias up from vdd, and XMS2 senses the core
+   current and lifts start to vdd. The shunt sweep shows no hysteresis at any
+   corner, and all 48 combinations converge (see the crossings record).
+
+First active-low start-up pull-downs
+   A pull-down with its gate at vdd (0.3 by 40 um) drew 1.4 to 1.9 uA at
+   1.32 V, more than the sense finger's 1.7 uA, so start stayed at 0.5 to
+   0.6 V, XMS1 injected 13 to 20 uA and MN1 fell 68 mV into triode at
+   ff_m40C_1v32_rwcs. A PMOS pull-down with its gate at vss pulled start only
+   down to its threshold, so XMS1 conducted weakly and the bias settled 4 to
+   5 us after the ramp at the slow cold corners. The pull-down is now an
+   NMOS of 0.15 by 40 um with its gate at pbias, which is near vdd while the
+   core is off. It draws at most 0.40 % of the core current once the core
+   runs (ff_m40C_1v32_rwcs), and the bias settles by the end of the ramp at
+   every corner.
+
+MN1 and MC1 out of saturation at the hot 0.9 V corners
+   MC1 and MN1 stood between nbias and vss, and at ff_125C_0v9 nbias is
+   0.29 V while their VDSsat are 165 and 159 mV (the pair runs in weak
+   inversion, where VDSsat does not fall with width). MC1 sat 28 mV inside
+   triode there, and MN1 had 25 mV at ss_125C_0v9_rbcs. Widening MC1 to 400
+   or 1600 um only moved the shortfall between the two, whose margins summed
+   to -30 to -33 mV. MC1 is now a diode at stack_top, and one cell of MN1
+   (XMN1_16) is a diode at nbias that draws about 1/12 of the branch through
+   XRSHIFT and XRCASCODE. stack_top sits 126 mV above nbias at tt and 135 mV
+   at ff_125C_0v9, a drop that rises with temperature like VDSsat, and MC2's
+   gate taps the string 71 mV above nbias. The higher VDS of MN1 lowered the
+   core current by 5 to 6 % through DIBL, so XRCORE went from 870 to
+   820 Ohm. The least margins are now 53 mV (MN1), 48 mV (MC1) and 37 mV
+   (MN2) at ff_125C_0v9 and 34 mV (MC2) at ss_125C_0v9_rbcs.
+
+Start-up fingers made the mirror row too long
+   The two PMOS fingers of the start-up, drawn as cells of their own in the
+   mirror row, ran it 17.5 um past the vdd2 decoupling. They now stand at
+   the row's ends in place of the two dummies, which keeps the row's length.
+
 Gain stage
 ----------
 

@@ -69,7 +69,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 21 minutes on 8 cores. Outside CI, `make crossings` runs the block benches on the schematic at the four crossing corners (doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 21 minutes on 8 cores. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
@@ -84,7 +84,7 @@ and the tests of the measurement code with
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
 | model/ | the Verilog-A model, haclna.va |
 | benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py) and the Touchstone writer (touchstone.py) |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py), the Touchstone writer (touchstone.py) and the operating-point sweep (opsweep.py, `make op-sweep`) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, the crossings record, the curves and the layout plot |
