@@ -141,19 +141,18 @@ def draw(canvas, design):
 
 
 def startup(canvas, design, device, x, y):
-    """Draw the start-up's long device from the kit's plain cell, lying along x from (x, y).
+    """Draw the start-up pull-down from the kit's plain nmos cell, lying along x from (x, y).
 
-    Its narrow finger is too narrow for a Via1 inside an RF cell's gate ring, so
-    the plain cell is contacted here at both ends and at the middle of its gate,
-    with body ties above it along its length. Return the Metal5 landings of its
+    Its 0.15 um finger is too narrow for a Via1 inside an RF cell's gate ring,
+    so the plain cell is contacted here at both ends and at the middle of its
+    gate, with substrate ties above it. Return the Metal5 landings of its
     terminals.
     """
     c = canvas
     params = dict(device.params)
     if int(round(params.get("ng", 1))) != 1:
-        raise ValueError(f"{device.name}: the start-up device is drawn with one finger only")
-    pmos = device.model == "sg13_lv_pmos"
-    cell = design.kit.cell("pmos" if pmos else "nmos", pcell_request(device)[1])
+        raise ValueError(f"{device.name}: the start-up pull-down is drawn with one finger only")
+    cell = design.kit.cell("nmos", pcell_request(device)[1])
     c.place(cell, x, y)
     active = shapes(cell, "Activ")
     length = max(b[2] for b in active) - min(b[0] for b in active)
@@ -162,7 +161,7 @@ def startup(canvas, design, device, x, y):
     ends = {}
 
     # Contact the gate below
-    c.box("GatPoly", middle - 0.5, y - 0.75, middle + 0.5, y - 0.1 if pmos else y - 0.05)
+    c.box("GatPoly", middle - 0.5, y - 0.75, middle + 0.5, y - 0.05)
     c.box("Cont", middle - 0.08, y - 0.62, middle + 0.08, y - 0.46)
     c.box("Metal1", middle - 0.25, y - 1.3, middle + 0.25, y - 0.41)
     ends["gate"] = c.box("Metal5", middle - 0.25, y - 1.3, middle + 0.25, y - 0.8)
@@ -176,18 +175,12 @@ def startup(canvas, design, device, x, y):
     ends["drain"] = (x + length + 0.12, y - 0.1, x + length + 0.62, y + 0.4)
     c.stack("Metal1", "Metal5", *ends["drain"])
 
-    # Tie the body to the source, well ties for the PMOS, substrate ties every 10 um for the NMOS
+    # Tie the substrate to the source every 10 um, so no part of the 40 um device is far from a tie
+    tap = design.kit.cell("ptap1", {"w": "1u", "l": "1u"})
     top = y + width + 0.6
-    if pmos:
-        tap = design.kit.cell("ntap1", {"w": "1u", "l": "1u"})
-        offsets = (0.2, 0.7)
-        c.box("NWell", x - 0.31, y - 0.31, x + length + 0.31, top + 1.24)
-    else:
-        tap = design.kit.cell("ptap1", {"w": "1u", "l": "1u"})
-        offsets = (0.0, 0.25, 0.5, 0.75, 1.0)
-    for offset in offsets:
+    for offset in (0.0, 0.25, 0.5, 0.75, 1.0):
         c.place(tap, x + offset * (length - 1.0), top)
-    c.box("Metal1", x - 0.62, top + 0.1, x + max(offsets) * (length - 1.0) + 1.0, top + 0.9)
+    c.box("Metal1", x - 0.62, top + 0.1, x + length, top + 0.9)
     c.box("Metal1", x - 0.62, y - 0.1, x - 0.12, top + 0.9)
     return ends
 
