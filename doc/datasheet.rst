@@ -122,15 +122,15 @@ Characteristics
 ---------------
 
 The table gives every row of the specification and the project's own rows,
-from the ``signoff run`` of ``signoff/haclna.toml`` that ``.ci/run`` made on
-2026-12-24. Each figure comes from the extracted core (the netlist that Magic
-extracts, capacitance only, from haclna_core, with the coils as lumped
-models) or from the behavioural model fitted to it. The worst figure is
-taken over the four corners of the specification and four crossing corners:
-ss_125C_0v9_rbcs, ff_125C_0v9, ff_m40C_1v32_rwcs and ss_m40C_1v32. Every row
-is met, and the row of the analog configuration, the gain of the drawn core
-alone (``signoff/haclna_core.toml``), gives the same 27.6 dB at tt_27C_1v2
-and 20.7 dB at ss_m40C_0v9.
+from ``signoff sim`` runs of each row's bench on ``signoff/haclna.toml``,
+made on 2026-12-24 outside CI. Each figure comes from the extracted core (the
+netlist that Magic extracts, capacitance only, from haclna_core, with the
+coils as lumped models) or from the behavioural model fitted to it. The worst
+figure is taken over the four corners of the specification and five crossing
+corners: ss_125C_0v9_rbcs, ff_125C_0v9, ff_m40C_1v32_rwcs, ss_m40C_1v32 and
+ss_m40C_0v9_pbcs. Every row is met, and the row of the analog configuration,
+the gain of the drawn core alone (``signoff run signoff/haclna_core.toml``),
+gives the same 27.6 dB at tt_27C_1v2 and 20.6 dB at ss_m40C_0v9.
 
 .. list-table::
    :header-rows: 1
@@ -146,84 +146,84 @@ and 20.7 dB at ss_m40C_0v9.
      - least over the band
      - at least 10 dB
      - 27.6 dB
-     - 20.7 dB
+     - 20.6 dB
      - ss_m40C_0v9
      - extracted
    * - Gain step
      - high less low range, over the band
      - 4.5 to 7.5 dB
-     - 6.27 to 6.57 dB
+     - 6.26 to 6.56 dB
      - 5.74 to 6.93 dB
      - ss_125C_0v9, ff_m40C_1v32
      - extracted
    * - Gain step with mismatch
      - 30 fixed seeds
      - 4.5 to 7.5 dB
-     - 6.14 to 6.68 dB
-     - 6.14 to 6.68 dB
-     - tt_27C_1v2, samples 15 and 21
+     - 6.18 to 6.65 dB
+     - 6.18 to 6.65 dB
+     - tt_27C_1v2, samples 2 and 9
      - extracted
    * - Noise figure, high range
      - greatest over the band
      - at most 5.0 dB
-     - 2.65 dB
-     - 3.97 dB
+     - 2.66 dB
+     - 3.98 dB
      - ss_125C_0v9
      - extracted
    * - Noise figure, high range, stretch
      - typical corner
      - at most 3.5 dB
-     - 2.65 dB
+     - 2.66 dB
      -
      -
      - extracted
    * - S11
      - both ranges, greatest over the band
      - at most -8 dB
-     - -16.2 to -15.7 dB
-     - -15.0 dB
+     - -16.1 to -15.7 dB
+     - -14.9 dB
      - ss_m40C_0v9
      - extracted
    * - Input P1dB, low range
      - stepped tone at 5.7 GHz
      - at least -22 dBm
-     - -16.7 dBm
+     - -16.6 dBm
      - -17.9 dBm
      - ff_125C_0v9
      - extracted
    * - Supply power
      - both ranges, 1.2 V, 27 C
      - at most 14 mW
-     - 11.1 to 11.2 mW
+     - 11.0 to 11.1 mW
      -
      -
      - extracted
    * - Supply power with mismatch
      - 30 fixed seeds, tt_27C_1v2
      - at most 14 mW
-     - 10.5 to 11.6 mW
-     - 11.6 mW
-     - sample 21
+     - 10.6 to 11.5 mW
+     - 11.5 mW
+     - sample 27
      - extracted
    * - Rollett k
      - both ranges, 1 to 20 GHz, mixer load in place
      - above 1
-     - 86.9 to 237
-     - 75.4
+     - 87.2 to 238
+     - 75.5
      - ff_m40C_1v32
      - extracted
    * - Supply current after start-up
      - 10 us supply ramp from 0 V
      - at least 2 mA
-     - 9.22 mA
-     - 5.05 mA
+     - 9.18 mA
+     - 4.99 mA
      - ss_m40C_0v9
      - extracted
    * - Whole-circuit gain in a transient
      - high range, after a supply ramp and two range changes
      - at least 10 dB
      - 27.7 dB
-     - 21.2 dB
+     - 21.0 dB
      - ss_m40C_0v9
      - extracted
    * - Model against transistors
@@ -244,14 +244,14 @@ and 20.7 dB at ss_m40C_0v9.
      - least over the band
      - at least 10 dB
      - 27.7 dB
-     - 20.8 dB
+     - 20.6 dB
      - ss_m40C_0v9
      - model
    * - Model noise figure, high range
      - slow corners at 125 C and 0.9 V
      - at most 5.0 dB
      -
-     - 4.25 dB
+     - 4.27 dB
      - ss_125C_0v9
      - model
 

@@ -28,28 +28,28 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 ## Results
 
-Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The [datasheet](doc/datasheet.rst) gives every row with its curves.
+Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from `signoff sim` runs of every row's bench on this tree, made on 2026-12-24 outside CI (`--samples 0` at the nine corners, `--samples 30` for the ac and power benches at tt_27C_1v2), and from `signoff run signoff/haclna_core.toml` for the analog configuration's gain row. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The [datasheet](doc/datasheet.rst) gives every row with its curves.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 27.6 | 20.7 | ss_m40C_0v9 | extracted |
-| Gain, high range, analog configuration (dB) | at least 10 | 27.6 | 20.7 | ss_m40C_0v9 | extracted |
-| Gain step (dB) | 4.5 to 7.5 | 6.27 to 6.57 | 5.74 to 6.93 | ss_125C_0v9, ff_m40C_1v32 | extracted |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.14 to 6.68 over 30 seeds | 6.14 to 6.68 | tt_27C_1v2, samples 15 and 21 | extracted |
-| Noise figure, high range (dB) | at most 5.0 | 2.65 | 3.97 | ss_125C_0v9 | extracted |
-| S11, both ranges (dB) | at most -8 | -16.2 to -15.7 | -15.0 | ss_m40C_0v9 | extracted |
-| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.9 | ff_125C_0v9 | extracted |
-| Supply power, both ranges (mW) | at most 14 | 11.1 to 11.2 | 11.2 | tt_27C_1v2 | extracted |
-| Supply power with mismatch (mW) | at most 14 | 10.5 to 11.6 over 30 seeds | 11.6 | tt_27C_1v2, sample 21 | extracted |
-| Rollett k, 1 to 20 GHz | above 1 | 86.9 to 237 | 75.4 | ff_m40C_1v32 | extracted |
-| Supply current after start-up (mA) | at least 2 | 9.22 | 5.05 | ss_m40C_0v9 | extracted |
+| Gain, high range (dB) | at least 10 | 27.6 | 20.6 | ss_m40C_0v9 | extracted |
+| Gain, high range, analog configuration (dB) | at least 10 | 27.6 | 20.6 | ss_m40C_0v9 | extracted |
+| Gain step (dB) | 4.5 to 7.5 | 6.26 to 6.56 | 5.74 to 6.93 | ss_125C_0v9, ff_m40C_1v32 | extracted |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.18 to 6.65 over 30 seeds | 6.18 to 6.65 | tt_27C_1v2, samples 2 and 9 | extracted |
+| Noise figure, high range (dB) | at most 5.0 | 2.66 | 3.98 | ss_125C_0v9 | extracted |
+| S11, both ranges (dB) | at most -8 | -16.1 to -15.7 | -14.9 | ss_m40C_0v9 | extracted |
+| Input P1dB, low range (dBm) | at least -22 | -16.6 | -17.9 | ff_125C_0v9 | extracted |
+| Supply power, both ranges (mW) | at most 14 | 11.0 to 11.1 | 11.1 | tt_27C_1v2 | extracted |
+| Supply power with mismatch (mW) | at most 14 | 10.6 to 11.5 over 30 seeds | 11.5 | tt_27C_1v2, sample 27 | extracted |
+| Rollett k, 1 to 20 GHz | above 1 | 87.2 to 238 | 75.5 | ff_m40C_1v32 | extracted |
+| Supply current after start-up (mA) | at least 2 | 9.18 | 4.99 | ss_m40C_0v9 | extracted |
 | Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.7 | 27.7 | tt_27C_1v2 | extracted |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.2 | ss_m40C_0v9 | extracted |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.0 | ss_m40C_0v9 | extracted |
 | Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.035 to 0.050 | 0.057 | ff_125C_0v9 | model against extracted |
 | IIP3, low range, stretch (dBm) | at least -10 | -7.4 | -9.5 | ff_125C_0v9 | model |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.65 | 2.65 | tt_27C_1v2 | extracted |
-| Model gain, high range (dB) | at least 10 | 27.7 | 20.8 | ss_m40C_0v9 | model |
-| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.25 | ss_125C_0v9 | model |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.66 | 2.66 | tt_27C_1v2 | extracted |
+| Model gain, high range (dB) | at least 10 | 27.7 | 20.6 | ss_m40C_0v9 | model |
+| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.27 | ss_125C_0v9 | model |
 
 The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints.
 
