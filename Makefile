@@ -52,9 +52,20 @@ crossings:
 	: > build/crossings.log
 	for corner in $(CROSSINGS); do \
 	  signoff sim signoff/haclna.toml input_block gain_block bias_block noise_shares --schematic --corner $$corner \
+	    --samples 0 -j 1 --out build/signoff/crossings.$$corner \
 	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
 	done
 	cat build/crossings.log
+
+# operating point of the extracted core at the 48 combinations of process, supply, temperature
+# and passives, outside CI; OP_JOBS runs at once
+.PHONY: op-sweep
+
+OP_JOBS ?= 2
+
+op-sweep: build/gds/haclna_core.gds
+	signoff extract signoff/haclna.toml haclna_core
+	$(PYTHON) -m haclna.opsweep --netlist build/extracted/haclna_core.spice --out build/opsweep --jobs $(OP_JOBS)
 
 # curves and S-parameters of the extracted core, outside CI
 .PHONY: plots touchstone

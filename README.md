@@ -32,19 +32,19 @@ Every row is judged on the extracted core: `signoff/haclna.toml` simulates the n
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 27.6 | 20.7 | ss_m40C_0v9 | extracted |
-| Gain, high range, analog configuration (dB) | at least 10 | 27.6 | 20.7 | ss_m40C_0v9 | extracted |
-| Gain step (dB) | 4.5 to 7.5 | 6.27 to 6.57 | 5.74 to 6.93 | ss_125C_0v9, ff_m40C_1v32 | extracted |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.14 to 6.68 over 30 seeds | 6.14 to 6.68 | tt_27C_1v2, samples 15 and 21 | extracted |
-| Noise figure, high range (dB) | at most 5.0 | 2.65 | 3.97 | ss_125C_0v9 | extracted |
-| S11, both ranges (dB) | at most -8 | -16.2 to -15.7 | -15.0 | ss_m40C_0v9 | extracted |
-| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.9 | ff_125C_0v9 | extracted |
-| Supply power, both ranges (mW) | at most 14 | 11.1 to 11.2 | 11.2 | tt_27C_1v2 | extracted |
-| Supply power with mismatch (mW) | at most 14 | 10.5 to 11.6 over 30 seeds | 11.6 | tt_27C_1v2, sample 21 | extracted |
-| Rollett k, 1 to 20 GHz | above 1 | 86.9 to 237 | 75.4 | ff_m40C_1v32 | extracted |
-| Supply current after start-up (mA) | at least 2 | 9.22 | 5.05 | ss_m40C_0v9 | extracted |
+| Gain, high range (dB) | at least 10 | 27.6 | 20.6 | ss_m40C_0v9 | extracted |
+| Gain, high range, analog configuration (dB) | at least 10 | 27.6 | 20.6 | ss_m40C_0v9 | extracted |
+| Gain step (dB) | 4.5 to 7.5 | 6.26 to 6.56 | 5.74 to 6.93 | ss_125C_0v9, ff_m40C_1v32 | extracted |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.18 to 6.65 over 30 seeds | 6.18 to 6.65 | tt_27C_1v2, samples 2 and 9 | extracted |
+| Noise figure, high range (dB) | at most 5.0 | 2.66 | 3.98 | ss_125C_0v9 | extracted |
+| S11, both ranges (dB) | at most -8 | -16.1 to -15.7 | -14.9 | ss_m40C_0v9 | extracted |
+| Input P1dB, low range (dBm) | at least -22 | -16.6 | -17.9 | ff_125C_0v9 | extracted |
+| Supply power, both ranges (mW) | at most 14 | 11.0 to 11.1 | 11.1 | tt_27C_1v2 | extracted |
+| Supply power with mismatch (mW) | at most 14 | 10.6 to 11.5 over 30 seeds | 11.5 | tt_27C_1v2, sample 27 | extracted |
+| Rollett k, 1 to 20 GHz | above 1 | 87.2 to 238 | 75.5 | ff_m40C_1v32 | extracted |
+| Supply current after start-up (mA) | at least 2 | 9.18 | 4.99 | ss_m40C_0v9 | extracted |
 | Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.7 | 27.7 | tt_27C_1v2 | extracted |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.2 | ss_m40C_0v9 | extracted |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.0 | ss_m40C_0v9 | extracted |
 | Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.035 to 0.050 | 0.057 | ff_125C_0v9 | model against extracted |
 | Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.15 to 0.17 | 0.24 | ss_m40C_1v32 | model against extracted |
 | Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 | 0.026 | ss_m40C_0v9 | model against extracted |
@@ -73,7 +73,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 21 minutes on 8 cores. Outside CI, `make crossings` runs the block benches on the schematic at the four crossing corners (doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 21 minutes on 8 cores. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
@@ -88,7 +88,7 @@ and the tests of the measurement code with
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
 | model/ | the Verilog-A model, haclna.va |
 | benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py) and the Touchstone writer (touchstone.py) |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py), the Touchstone writer (touchstone.py) and the operating-point sweep (opsweep.py, `make op-sweep`) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, the crossings record, the curves and the layout plot |
