@@ -506,6 +506,250 @@ Two-tone shortcuts against a slow reference
    The model's own tanks give 0.12 dB for that change, and the model's IIP3
    (20 MHz apart) reads 0.15 to 0.17 dB under the bench's two-tone at
    tt_27C_1v2.
+
+Low range IIP3
+--------------
+
+IIP3 set by M3 and node x
+   The two-tone node benches (``benches/blocks/two_tone_nodes.sp`` on the
+   schematic, ``two_tone_nodes_drawn.sp`` on the extracted core) drive
+   haclna in the low range with the model bench's tones (5.6 and 5.7 GHz,
+   -40 dBm a tone, 4 ns of settling and a 10 ns window) and read the tones
+   and the third-order products at every node of the signal path. The
+   intercept referred to a node is the tone level plus half the distance in
+   dB between the tones and the products at that node, so the node where it
+   first falls is the stage that makes the products. The table gives the
+   amplitude of one tone at -40 dBm and that intercept, from ``signoff sim
+   signoff/haclna.toml two_tone_nodes_drawn --corner tt_27C_1v2`` on the
+   extracted core as it stood before the attempts below, and from
+   ``two_tone_nodes --schematic`` at tt_27C_1v2 and ss_m40C_0v9. The
+   schematic deck also reads the channel current of M1, M2 and M3
+   (``[ids]`` of one cell times the cell count).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Extracted, tt_27C_1v2
+        - Schematic, tt_27C_1v2
+        - Schematic, ss_m40C_0v9
+      * - rfin
+        - 2.76 mV, +2.4 dBm
+        - 3.53 mV, +7.3 dBm
+        - 3.32 mV, +4.1 dBm
+      * - M1 gate
+        - 5.68 mV, +2.8 dBm
+        - 5.45 mV, +6.4 dBm
+        - 5.04 mV, +3.2 dBm
+      * - s1
+        - 3.96 mV, +2.0 dBm
+        - 3.83 mV, +9.0 dBm
+        - 3.29 mV, +5.5 dBm
+      * - M1 current
+        -
+        - 110 uA, +8.3 dBm
+        - 92.9 uA, +5.0 dBm
+      * - d1
+        - 6.54 mV, -1.3 dBm
+        - 4.77 mV, +3.0 dBm
+        - 5.48 mV, +0.5 dBm
+      * - s2
+        - 7.30 mV, -0.9 dBm
+        - 5.24 mV, +3.3 dBm
+        - 5.78 mV, +0.6 dBm
+      * - d2
+        - 50.7 mV, -3.8 dBm
+        - 35.0 mV, 0.0 dBm
+        - 33.3 mV, -3.4 dBm
+      * - M3 gate
+        - 14.7 mV, -4.1 dBm
+        - 10.4 mV, 0.0 dBm
+        - 10.3 mV, -3.6 dBm
+      * - M3 current
+        -
+        - 389 uA, -5.1 dBm
+        - 264 uA, -7.0 dBm
+      * - x
+        - 11.8 mV, -10.3 dBm
+        - 7.94 mV, -7.4 dBm
+        - 6.97 mV, -11.0 dBm
+      * - d3
+        - 43.9 mV, -10.9 dBm
+        - 30.5 mV, -6.9 dBm
+        - 21.2 mV, -11.2 dBm
+      * - rfout
+        - 37.9 mV, -10.9 dBm
+        - 26.6 mV, -6.9 dBm
+        - 18.7 mV, -11.1 dBm
+
+   The products first rise at M3. Up to M3's gate the input stage keeps its
+   intercept at -4.1 dBm on the extracted core (0 to -3.6 dBm on the
+   schematic), 6 to 7 dB above the whole circuit's, and the path from M3's
+   gate to node x takes it to -10.3 dBm. About half of that fall is M3's
+   own transconductance (its channel current reads -5.1 and -7.0 dBm on the
+   schematic) and the rest is node x, where the capacitance of M3's drain
+   and of the pair takes part of M3's current at a voltage that Ma and Mb
+   set through their square law. From x to rfout the intercept moves by
+   under 0.7 dB, so the output swing adds almost nothing, and both ranges
+   read nearly the same intercept. The extracted core reads 4 dB below the
+   schematic because its gain to M3's gate is 3 dB higher (14.7 against
+   10.4 mV a tone) and its node x swings 3.4 dB more.
+
+   At the -40 dBm a tone where the intercept is read, M3's gate swings by
+   14.7 mV a tone (29 mV peak for both tones), M1's gate by 5.7 mV, d1 by
+   6.5 mV, s2 by 7.3 mV and d2 by 51 mV, on the extracted core at
+   tt_27C_1v2. Each product lies 58 to 86 dB under its tone, so the
+   stages are read well inside their third-order region.
+
+   With the bias and the steering pair as they are, the gain to M3's gate
+   is the lever. Noise bounds it before gain does, because the same tap
+   sets how far the noise of M3 and Ma is referred to the input. In the
+   noise shares bench at ss_125C_0v9 on the schematic, stage two (M3, Ma,
+   Rl, Lout and the mixer) holds 0.52 of F - 1 (1.79).
+
+Schematic screening of the levers
+   Each lever was first run on the schematic at ss_125C_0v9 and ss_m40C_0v9
+   (``two_tone_nodes``, ``ac`` and ``noise`` with ``--schematic``). A tap
+   with 0.8 dB less gain at an unchanged load on the d2 tank (Cc2 0.44 pF,
+   Ct 0.76 pF) raised the intercept by 0.86 to 0.96 dB and the noise figure
+   by 0.17 dB. Twice that cut raised the noise figure by 0.51 dB at
+   ss_125C_0v9. More degeneration (Ls 1.2 nH, Lg 1.9 nH) raised M1's
+   current intercept by 2.8 dB but the whole circuit's by only 1.0 dB, and
+   it cost 0.46 dB of noise figure and 9 dB of S11 (-11.6 dB). The tap
+   was therefore taken to the extracted core, and Ls was not.
+
+Attempt 1, a smaller tap ahead of M3
+   Cc2 went from 0.46 to 0.44 pF (17.1 um square) and Ct from 0.62 to
+   0.76 pF (22.4 um square), which cuts the gain to M3's gate by about
+   0.8 dB and keeps the tap's load on the d2 tank, so the tank stays where
+   it was. The table gives the model's two-tone IIP3 in the low range (the
+   transistors' own in parentheses) and the rows it moved, from ``signoff
+   sim signoff/haclna.toml ac noise model`` on the extracted core at each
+   corner. At ss_m40C_0v9_pbcs the gain, step, S11 and noise figure are
+   those of the model bench's own transistor decks, because the ``ac``
+   deck's operating point stalled there (see below). P1dB at ff_125C_0v9,
+   the worst corner, reads -16.69 dBm, against -17.9 dBm before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - IIP3, low range (dBm)
+        - Gain, high range (dB)
+        - Step (dB)
+        - Noise figure (dB)
+        - S11 (dB)
+      * - tt_27C_1v2
+        - -10.13 (-9.97)
+        - 26.89
+        - 6.36 to 6.62
+        - 2.73
+        - -15.6
+      * - ss_m40C_0v9
+        - -12.17 (-11.98)
+        - 19.80
+        - 5.86 to 5.91
+        - 3.29
+        - -14.9
+      * - ss_125C_0v9
+        - -7.56 (-7.36)
+        - 21.15
+        - 5.80 to 5.91
+        - 4.18
+        - -16.1
+      * - ff_125C_0v9
+        - -6.44 (-6.38)
+        - 24.13
+        - 6.28 to 6.58
+        - 3.63
+        - -15.4
+      * - ff_m40C_1v32
+        - -9.19 (-9.26)
+        - 26.30
+        - 6.75 to 6.95
+        - 2.35
+        - -15.6
+      * - ss_125C_0v9_rbcs
+        - -7.23 (-7.04)
+        - 22.17
+        - 5.92 to 6.01
+        - 3.86
+        - -17.7
+      * - ss_m40C_1v32
+        - -12.33 (-12.07)
+        - 24.74
+        - 6.35 to 6.44
+        - 2.55
+        - -17.5
+      * - ff_m40C_1v32_rwcs
+        - -11.33 (-11.11)
+        - 26.49
+        - 6.52 to 6.66
+        - 2.34
+        - -17.7
+      * - ss_m40C_0v9_pbcs
+        - -11.45 (-11.45)
+        - 21.70
+        - 6.01 to 6.19
+        - 2.96
+        - -15.7
+
+   The intercept rose by 0.9 dB where it was known before (-11.05 to
+   -10.13 dBm at tt_27C_1v2, -13.23 to -12.33 dBm at ss_m40C_1v32), and the
+   noise figure at ss_125C_0v9 rose from 3.97 to 4.18 dB. Every row kept
+   its margin, but the gain at ss_m40C_0v9 fell by 0.9 dB to 19.80 dB and
+   the noise figure sits 0.02 dB under the 4.2 dB allowed, so no deeper cut
+   fits.
+
+Attempt 2, a larger load resistor after M3
+   With the tap of attempt 1, Rl went from 390 to 495 Ohm (4.5 um long) to
+   win the gain back after M3, where it adds no products. The gain at
+   ss_m40C_0v9 came back to 20.62 dB and the noise figure at ss_125C_0v9
+   fell to 4.16 dB, while the intercept held (-10.08 dBm at tt_27C_1v2,
+   -12.17 dBm at ss_m40C_0v9, -7.57, -6.57 and -9.19 dBm at ss_125C_0v9,
+   ff_125C_0v9 and ff_m40C_1v32). The loaded Q of d3 rose with it, and the
+   step at ff_m40C_1v32 reached 6.90 to 7.15 dB, 0.22 dB above the 6.93 dB
+   of before, so Rl was not kept at that value.
+
+Row ac deck stalled at the slow cold corners
+   The ``ac`` deck's operating point on the default solver failed gmin and
+   source stepping on the extracted core at ss_m40C_0v9_pbcs, and it was
+   still in its transient operating point after 8 minutes, when it was
+   stopped. On the schematic the same deck stalled at ss_m40C_0v9 for the
+   circuit as it stood and for the Ls variant, and was stopped after
+   100 s, while the tap variants converged in seconds. The figures at those
+   corners were read instead from the model bench's own ac and noise
+   decks, which solve the operating point with KLU and give the same gain,
+   step, S11 and noise figure as the row decks to 0.01 dB where both ran.
+
+Attempt 3, a smaller step in Rl
+   With the tap of attempt 1, Rl went to 443 Ohm (4 um long), halfway to
+   attempt 2. Over the nine corners (ss_m40C_0v9_pbcs from the model
+   bench's decks) the gain was 20.25 dB or more (ss_m40C_0v9), the step
+   5.84 to 7.05 dB, the noise figure at most 4.17 dB (ss_125C_0v9) and S11
+   at most -14.9 dB. The intercept read -10.10 dBm at tt_27C_1v2,
+   -12.18 dBm at ss_m40C_0v9 and -12.30 dBm at ss_m40C_1v32. The drawn
+   core passed DRC and LVS. The p1db bench at
+   ff_125C_0v9 stopped with too small a time step at 12.4 ns, in its top
+   step at -8 dBm, so the row had no figure, and the change was not kept.
+
+Kept change and what is left
+   The circuit keeps the tap of attempt 1 and Rl of 390 Ohm. The drawn core
+   passes DRC, LVS and the rule script. The intercept of the low range
+   reads -6.44 to -12.33 dBm over the nine corners, up by about 0.9 dB, and
+   it meets -10 dBm only at ff_125C_0v9, ss_125C_0v9, ss_125C_0v9_rbcs and
+   ff_m40C_1v32. It is short by 2.33 dB at ss_m40C_1v32 and by 0.13 dB at
+   tt_27C_1v2. Because the products come from M3 and node x and the noise
+   figure bounds the tap, the rest can come only from more current or more
+   overdrive in M3, or a lower impedance at x, which are set by the bias
+   generator and the steering pair.
+
+p1db bench stopped at the top step
+   With Rl at 443 Ohm the p1db deck at ff_125C_0v9 stopped at 12.41 ns with
+   a time step of 1e-23 s at node vdd, in the last 0.2 ns of the -8 dBm
+   step. The same deck ran through with Rl at 390 Ohm and read -16.69 dBm.
+   The cause was not found, so Rl stays at 390 Ohm.
+
 CI budget
 ---------
 

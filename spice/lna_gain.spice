@@ -2,8 +2,8 @@
 .subckt lna_gain d2 d3 rfout mb_gate vb3 vdd2 vss
 
 * interstage tap and M3 gate bias
-XCc2 d2 gate cap_cmim w=17.5u l=17.5u $ 0.46 pF, a third of the d2 tank's capacitance, passes about 0.3 of the d2 swing to the gate
-XCt gate vss cap_cmim w=20.3u l=20.3u $ 0.62 pF, with M3's input sets about +14 dB ahead of M3 from the 1.62 nH d2 tank
+XCc2 d2 gate cap_cmim w=17.1u l=17.1u $ 0.44 pF, a third of the d2 tank's capacitance, passes about 0.27 of the d2 swing to the gate
+XCt gate vss cap_cmim w=22.4u l=22.4u $ 0.76 pF, with M3's input sets about +13 dB ahead of M3 from the 1.62 nH d2 tank, a cut that the noise figure at ss_125C_0v9 bounds
 XRb3 vb3 gate vss rppd w=0.5u l=12u b=0 $ 6.2 kOhm, at least 5 kOhm at every corner so its noise stays off the gate
 
 * common-source device

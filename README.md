@@ -53,7 +53,7 @@ Every row is judged on the extracted core: `signoff/haclna.toml` simulates the n
 | Model gain, high range (dB) | at least 10 | 27.7 | 20.8 | ss_m40C_0v9 | model |
 | Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 3.96 | ss_125C_0v9 | model |
 
-The stretch row for IIP3 is met only at the three hot corners at 0.9 V. The transistors' own two-tone reads -10.90 dBm at tt_27C_1v2 and -13.00 dBm at ss_m40C_1v32 in the low range. Before the two-tone fit the model's IIP3 was set 9.6 dB above the compression point and read -7.4 dBm at tt_27C_1v2.
+The stretch row for IIP3 is met only at the three hot corners at 0.9 V. Since that run the tap ahead of M3 is smaller (Cc2 0.44 pF, Ct 0.76 pF), because M3 and node x make the products. Runs of the extracted core at all nine corners then read the low range's IIP3 0.9 dB higher (-10.13 dBm at tt_27C_1v2, -12.33 dBm at worst at ss_m40C_1v32, met at four corners), the worst gain 19.8 dB (ss_m40C_0v9), the worst noise figure 4.18 dB (ss_125C_0v9), the step 5.80 to 6.95 dB and P1dB -16.7 dBm at ff_125C_0v9, as the design notes give in their section on the low range's IIP3. The transistors' own two-tone reads -10.90 dBm at tt_27C_1v2 and -13.00 dBm at ss_m40C_1v32 in the low range. Before the two-tone fit the model's IIP3 was set 9.6 dB above the compression point and read -7.4 dBm at tt_27C_1v2.
 
 The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints.
 
