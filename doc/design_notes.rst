@@ -804,6 +804,53 @@ p1db bench stopped at the top step
    step. The same deck ran through with Rl at 390 Ohm and read -16.69 dBm.
    The cause was not found, so Rl stays at 390 Ohm.
 
+Third gain range
+----------------
+
+The lowest range was drawn and run on the extracted core, but it is not yet
+in the cells of spice/, because its compression transients do not finish
+(the last entry). It stands on ``signoff/pending``. Each figure below comes
+from the ac, noise, stability or p1db bench on the extracted core of that
+design, as ``signoff sim`` runs outside CI.
+
+Steps short with equal steering cells
+   With Ma, Mb1 and Mb2 at 8, 8 and 16 equal cells, the steps were 5.22 to
+   5.41 dB and 5.15 to 5.25 dB at tt_27C_1v2, and 4.66 and 4.90 dB at
+   ss_125C_0v9, and the high range's gain fell from 27.6 to 24.2 dB at
+   tt_27C_1v2. Node x carries the gm of the devices that are on and about
+   0.5 pF of wiring (309 fF with two ranges), most of it the kit cell's own
+   interleaved strips. The low and lowest ranges have two and four groups
+   on, so their gm at x is larger and they lose less signal into its
+   capacitance than the high range does. The gain block bench on the
+   schematic prints the share of M3's current that reaches Ma in each
+   range: 0.70, 0.35 and 0.19 at tt_27C_1v2. With 10 and 22 cells against
+   Ma's 8, the steps were 5.22 to 6.98 dB and 5.48 to 6.33 dB over seven
+   corners.
+
+High-range gain lost at node x
+   The 40 cells put 628 fF of wiring on x and 172 fF on d3, and the d3 tank
+   sat below the band. Lout at 1.82 nH, Rl at about 650 Ohm and Ct at
+   0.49 pF brought the high range's gain to 26.3 dB at tt_27C_1v2 and
+   19.9 dB at ss_m40C_0v9, with a noise figure of 4.30 dB at ss_125C_0v9
+   (3.97 dB with two ranges). The core grew to 437 by 402 um.
+
+Bypass fault near the step's limit
+   Without Cmb1 the first step fell only to 4.44 to 4.54 dB at ss_125C_0v9
+   and 4.89 to 5.13 dB at tt_27C_1v2, so no_mb_gate_bypass failed gain_step
+   at one corner, by 0.06 dB. Without Cmb2a and Cmb2b the second step fell
+   to 4.40 to 4.61 dB, which fails gain_step2.
+
+Compression transients stopped on a time step
+   The p1db bench stopped with "Timestep too small" at node vdd at
+   ss_m40C_0v9 (10.8 ns into the sweep, near -10.5 dBm), and the lowest
+   range's bench at tt_27C_1v2 and ss_m40C_0v9 (near -11 dBm), at trtol 20
+   or 40, with or without chgtol 1e-11. The lowest range's P1dB read
+   -15.8 dBm at tt_27C_1v2 and -12.4 dBm at ss_m40C_0v9 from a sweep that
+   ended at -13.5 dBm. The same design took about 100 time points a period
+   at small signal at the default chgtol, against 20 with two ranges, so a
+   p1db run cost 426 s instead of 99 s; chgtol 1e-11 brought it back to
+   about 25 points a period. The cause of the stop is not found yet.
+
 CI budget
 ---------
 
