@@ -17,9 +17,9 @@ Vrange range 0 dc {vdd}
 Rrange range low_range 1k
 
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
-* Loosen trtol to 40, which halves the time points of the compressed steps and moves the P1dB by
-* under 0.1 dB; at 200, or at reltol 1e-3, the top steps stop with too small a time step.
-.options klu trtol=40
+* Keep trtol at its default: at 20, 40 or 200 the compressed steps of the cold corners stopped
+* with too small a time step.
+.options klu
 
 .control
 set num_threads=1

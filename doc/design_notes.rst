@@ -865,10 +865,14 @@ P1dB read high from short steps
    than its drive, so its own settling error is smaller than that of the
    small-signal steps, and the compression reads low. Steps of 8 periods,
    read over their last 2, bring it back. The compressed steps took up to 90
-   time points a period, against the 20 that the step limit sets, and
-   trtol 40 halves that at a cost of 0.05 dB. At trtol 200 or reltol 1e-3
-   the top steps stopped with too small a time step. The bench now rises by
-   2.5 dB every 8 periods from -28 to -8 dBm and reads -16.69 dBm in 99 s.
+   time points a period, against the 20 that the step limit sets. trtol 40
+   halved that at a cost of 0.05 dB at tt_27C_1v2, but in the first sign-off
+   run with it the bench stopped with too small a time step at node vdd near
+   -10.5 dBm at ff_m40C_1v32, ff_m40C_1v32_rwcs, ss_m40C_0v9_pbcs and
+   ss_m40C_1v32, and so did trtol 20, trtol 200 and reltol 1e-3 in other
+   runs. The bench keeps the default trtol. It rises by 2.5 dB every 8
+   periods from -28 to -8 dBm, and reads -16.69 dBm at tt_27C_1v2 in about
+   185 s and finishes at those four corners.
 
 Function bench bursts
    The bursts of 8 ns, read over their last 4 ns, and the 1 ns step limit of
