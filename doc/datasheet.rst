@@ -122,8 +122,9 @@ Characteristics
 ---------------
 
 The table gives every row of the specification and the project's own rows,
-from ``signoff sim`` runs of each row's bench on ``signoff/haclna.toml``,
-made on 2026-12-24 outside CI. Each figure comes from the extracted core (the
+from a ``signoff run signoff/haclna.toml`` made on 2026-12-24 outside CI,
+except the P1dB row, which comes from ``signoff sim`` runs of the p1db bench
+at the nine corners after it went back to the default trtol. Each figure comes from the extracted core (the
 netlist that Magic extracts, capacitance only, from haclna_core, with the
 coils as lumped models) or from the behavioural model fitted to it. The worst
 figure is taken over the four corners of the specification and five crossing
@@ -187,8 +188,8 @@ gives the same 27.6 dB at tt_27C_1v2 and 20.6 dB at ss_m40C_0v9.
    * - Input P1dB, low range
      - stepped tone at 5.7 GHz
      - at least -22 dBm
-     - -16.6 dBm
-     - -17.9 dBm
+     - -16.7 dBm
+     - -17.4 dBm
      - ff_125C_0v9
      - extracted
    * - Supply power
@@ -222,8 +223,8 @@ gives the same 27.6 dB at tt_27C_1v2 and 20.6 dB at ss_m40C_0v9.
    * - Whole-circuit gain in a transient
      - high range, after a supply ramp and two range changes
      - at least 10 dB
-     - 27.7 dB
-     - 21.0 dB
+     - 27.6 dB
+     - 20.8 dB
      - ss_m40C_0v9
      - extracted
    * - Model against transistors
@@ -244,14 +245,14 @@ gives the same 27.6 dB at tt_27C_1v2 and 20.6 dB at ss_m40C_0v9.
      - greatest difference over the band, each range
      - at most 0.2 dB
      - 0.0001 dB
-     - 0.026 dB
+     - 0.027 dB
      - ss_m40C_0v9
      - model against extracted
    * - IIP3, low range, stretch
      - from the model's two-tone
      - at least -10 dBm
-     - -11.05 dBm (unmet)
-     - -13.23 dBm
+     - -11.07 dBm (unmet)
+     - -13.25 dBm
      - ss_m40C_1v32
      - model
    * - Model gain, high range
@@ -265,43 +266,44 @@ gives the same 27.6 dB at tt_27C_1v2 and 20.6 dB at ss_m40C_0v9.
      - slow corners at 125 C and 0.9 V
      - at most 5.0 dB
      -
-     - 3.96 dB
+     - 3.98 dB
      - ss_125C_0v9
      - model
 
 Curves
 ------
 
-The curves come from ``make plots``, run on 2026-12-24. Every one is
-simulated on the extracted core with the coils as lumped models.
+The curves come from ``make plots``, run on 2026-12-24 on this tree. Every
+one is simulated on the extracted core with the coils as lumped models, and
+each shows the typical corner beside the worst corner of its figure, as the
+sign-off run above found it.
 
 .. figure:: gain.png
 
-   Gain in both ranges at three corners. The band is shaded.
+   Gain in both ranges at tt_27C_1v2 and ss_m40C_0v9. The band is shaded.
 
 .. figure:: gain_step.png
 
-   Gain step between the ranges.
+   Gain step between the ranges at tt_27C_1v2, ss_125C_0v9 (least) and
+   ff_m40C_1v32 (greatest).
 
 .. figure:: noise_figure.png
 
-   Noise figure of the high range.
+   Noise figure of the high range at tt_27C_1v2 and ss_125C_0v9.
 
 .. figure:: s11.png
 
-   Input match in both ranges.
+   Input match in both ranges at tt_27C_1v2 and ss_m40C_0v9.
 
 .. figure:: p1db.png
 
-   Compression of the low range at tt_27C_1v2, from the stepped tone of the
-   p1db bench. This plot was made while the bench still stepped by 1 dB
-   (P1dB -16.4 dBm); the bench in CI steps by 2 dB and reads -16.7 dBm.
-   ``make plots`` was not run again after that change.
+   Compression of the low range at ff_125C_0v9, its worst corner, from the
+   stepped tone of the p1db bench (2.5 dB steps of 8 periods).
 
 .. figure:: stability.png
 
-   Rollett k of both ranges from 1 to 20 GHz at tt_27C_1v2, with the mixer
-   load in place.
+   Rollett k of both ranges from 1 to 20 GHz at ff_m40C_1v32, its worst
+   corner, with the mixer load in place.
 
 Layout
 ------
@@ -442,9 +444,10 @@ the high range and ``_lo`` the low range.
 
 With these cards the model's gain at 5.7 GHz lies within 0.057 dB of the
 extracted core's at every corner (row model_agreement), its noise figure
-within 0.026 dB over the band (row model_nf_agreement), and its IIP3 within
+within 0.027 dB over the band (row model_nf_agreement), and its IIP3 within
 0.24 dB of the transistors' two-tone (row model_iip3_agreement). The table
-gives the low range's IIP3 at each corner.
+gives the low range's IIP3 at each corner, from the sign-off run of
+2026-12-24 named under Characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -453,20 +456,20 @@ gives the low range's IIP3 at each corner.
      - Transistors' two-tone (dBm)
      - Model (dBm)
    * - tt_27C_1v2
-     - -10.90
-     - -11.05
+     - -10.91
+     - -11.07
    * - ss_125C_0v9
-     - -8.23
-     - -8.41
+     - -8.25
+     - -8.43
    * - ss_m40C_0v9
-     - -12.85
-     - -13.04
+     - -12.88
+     - -13.07
    * - ff_m40C_1v32
      - -10.37
      - -10.32
    * - ss_125C_0v9_rbcs
-     - -7.88
-     - -8.04
+     - -7.87
+     - -8.03
    * - ff_125C_0v9
      - -7.46
      - -7.45
@@ -474,11 +477,11 @@ gives the low range's IIP3 at each corner.
      - -12.04
      - -12.26
    * - ss_m40C_0v9_pbcs
-     - -12.43
-     - -12.44
+     - -12.46
+     - -12.47
    * - ss_m40C_1v32
-     - -13.00
-     - -13.23
+     - -13.03
+     - -13.25
 
 The speed bench (``signoff sim signoff/haclna.toml speed --corner
 tt_27C_1v2``, run by no row) runs the same low-range two-tone on both: it
@@ -490,6 +493,6 @@ S-parameters
 
 ``make touchstone`` writes the 50 Ohm S-parameters of the amplifier alone
 (without the mixer load) from 1 to 20 GHz, for each range at each of the
-eight corners, into build/touchstone/ as haclna_high_CORNER.s2p and
+nine corners, into build/touchstone/ as haclna_high_CORNER.s2p and
 haclna_low_CORNER.s2p. They come from the extracted core, and are meant for
 system simulation.

@@ -7,7 +7,10 @@ numerical models of its nodes. The table keeps each fault that they could
 show, with its fix and the run that now covers it. Cases 9 to 13 came from a
 second review, after the first circuit was built, of the RF devices and the
 drawn core. Cases 14 and 15 came from a reading of the specification's
-crossing corners.
+crossing corners. Cases 16 to 19 came from a third review, once the
+specification was signed off, of the third gain range, the second band, the
+CI budget and the layout script, and cases 20 to 23 from a review of that
+signed-off landing.
 
 Figures in cases 1 to 8, 14 and 15 come from the schematic of the first
 circuit on the plain MOS model, in one ``signoff run signoff/haclna.toml``
@@ -16,7 +19,10 @@ ss_125C_0v9, ss_m40C_0v9, ff_m40C_1v32, ss_125C_0v9_rbcs, ff_125C_0v9,
 ff_m40C_1v32_rwcs, ss_m40C_1v32). They are kept as the record of that run.
 Figures in cases 9 to 13 come from the extracted core, in the
 ``signoff run`` of both configurations that ``.ci/run`` made on 2026-12-24,
-unless a line names a block bench on the schematic.
+unless a line names a block bench on the schematic. Figures in cases 16 to
+23 come from the extracted core in the ``signoff run
+signoff/haclna.toml`` of 2026-12-24 after the bias rework, or from the run
+that a line names.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +180,76 @@ unless a line names a block bench on the schematic.
        well. M3 needed no resizing.
      - ac and p1db rows at ss_125C_0v9_rbcs. The x margin is 97 mV, P1dB
        -16.5 dBm, gain 24.4 dB and the step 5.22 to 5.40 dB.
+   * - 16
+     - CI with every range and band at every corner comes to 160 to 230
+       CPU-minutes, past CI's 120 minutes on 2 cores.
+     - high
+     - CI is planned as a table in doc/ci_budget.rst. Mismatch runs the ac
+       steps and the power bench at tt_27C_1v2 only, and each transient was
+       shortened against a slow reference run.
+     - ``.ci/run`` prints each bench's seconds. signoff/haclna.toml takes
+       about 90 CPU-minutes with two ranges; the p1db bench alone takes 30
+       of them, so the third range waits for a cheaper compression
+       transient (doc/ci_budget.rst).
+   * - 17
+     - Band B through a shared output tank loads d3 to 20 to 99 Ohm or pulls
+       band A to 4.1 GHz.
+     - high
+     - Band B is a path of its own with its own input and output.
+     - Not built yet; it stands on ``signoff/pending`` as second_band.
+   * - 18
+     - ss, 0.9 V, -40 C with rppd and MIM at bcs. The operating point of
+       the ac, noise and stability benches fails there.
+     - high
+     - The corner ss_m40C_0v9_pbcs holds every row. The start-up is now
+       active-low, so the gmin stepping of the operating point no longer
+       holds the core in a partly-on state, and MC1 sits on a shifted
+       stack so that MN1, MN2, MC1 and MC2 keep at least 30 mV over VDSsat.
+     - Every row at ss_m40C_0v9_pbcs: gain 22.5 dB, step 5.94 to 6.15 dB,
+       S11 -15.8 dB, noise figure 2.82 dB, k at least 118.9, start-up
+       current 6.01 mA, P1dB -13.6 dBm. ``make op-sweep`` converges at 48 of 48 combinations
+       (46 before). The bias block bench's least margin is 37 mV (MN2 at
+       ff_125C_0v9), doc/crossings.rst.
+   * - 19
+     - A core placed on tracks typed for today's sizes must be redrawn by
+       hand for the third range, and a count change fails LVS.
+     - medium
+     - haclna/layout/ draws one file a block, each handing the core its
+       outline and port boxes. The split drew the same core (KLayout XOR
+       empty on every layer).
+     - The third range's column of 8, 10 and 22 cells was drawn by the same
+       script, DRC clean and LVS matched, on a core of 437 by 402 um that is
+       not yet in the product (doc/design_notes.rst, Third gain range).
+   * - 20
+     - The model's IIP3 was P1dB + 9.6 dB by construction and never
+       compared with the transistors.
+     - medium
+     - The model's third-order term is fitted to a two-tone of the
+       transistors in each range, and the row model_iip3_agreement holds
+       them within 1 dB.
+     - model bench at every corner: the transistors' low range reads
+       -10.91 dBm at tt_27C_1v2 and -13.03 dBm at worst (ss_m40C_1v32), and
+       the model agrees within 0.24 dB. The stretch row iip3 is unmet at 6
+       of 9 corners after three recorded attempts (doc/design_notes.rst,
+       Low range IIP3).
+   * - 21
+     - The model's noise figure read 0.2 to 0.4 dB above the transistors'.
+     - medium
+     - Three white noise sources in the model, fitted over the band.
+     - model bench, row model_nf_agreement: at most 0.027 dB apart
+       (ss_m40C_0v9).
+   * - 22
+     - MC1 sat 28 mV inside triode at ff_125C_0v9, and the 30 seeds there
+       were run on a mirror of 54 fingers, not the 48 drawn.
+     - medium
+     - The shifted cascode stack of case 18.
+     - bias block bench, 30 seeds at ff_125C_0v9 on the core as drawn: copy
+       currents within 7.1 % of nominal, least margins 31 mV (MN2) and
+       41 mV (MN1), doc/crossings.rst.
+   * - 23
+     - Stale documents: case 11 of this table, the datasheet's noise plot at
+       a corner that is not the worst, and a p1db plot from an older bench.
+     - low
+     - Case 11 updated. Each plot shows the typical corner and its figure's
+       worst corner, and ``make plots`` was run again.
+     - doc/datasheet.rst, plots from ``make plots`` of 2026-12-24.

@@ -28,7 +28,7 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 ## Results
 
-Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from the `signoff run` of both configurations that `.ci/run` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`). The worst case is taken over the four locked corners and the four crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The model rows come from later runs of the model bench alone (`signoff sim signoff/haclna.toml model --corner CORNER --samples 0`) at all nine corners, made after its third-order term was fitted to a two-tone of the transistors. No whole CI run has been made since. The [datasheet](doc/datasheet.rst) gives every row with its curves.
+Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from a `signoff run signoff/haclna.toml` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`), except the P1dB row, which comes from `signoff sim` runs of the p1db bench at the nine corners after it went back to the default trtol, and the analog configuration's row, from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The [datasheet](doc/datasheet.rst) gives every row with its curves.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -38,24 +38,24 @@ Every row is judged on the extracted core: `signoff/haclna.toml` simulates the n
 | Gain step with mismatch (dB) | 4.5 to 7.5 | 6.18 to 6.65 over 30 seeds | 6.18 to 6.65 | tt_27C_1v2, samples 2 and 9 | extracted |
 | Noise figure, high range (dB) | at most 5.0 | 2.66 | 3.98 | ss_125C_0v9 | extracted |
 | S11, both ranges (dB) | at most -8 | -16.1 to -15.7 | -14.9 | ss_m40C_0v9 | extracted |
-| Input P1dB, low range (dBm) | at least -22 | -16.6 | -17.9 | ff_125C_0v9 | extracted |
+| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.4 | ff_125C_0v9 | extracted |
 | Supply power, both ranges (mW) | at most 14 | 11.0 to 11.1 | 11.1 | tt_27C_1v2 | extracted |
 | Supply power with mismatch (mW) | at most 14 | 10.6 to 11.5 over 30 seeds | 11.5 | tt_27C_1v2, sample 27 | extracted |
 | Rollett k, 1 to 20 GHz | above 1 | 87.2 to 238 | 75.5 | ff_m40C_1v32 | extracted |
 | Supply current after start-up (mA) | at least 2 | 9.18 | 4.99 | ss_m40C_0v9 | extracted |
-| Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.7 | 27.7 | tt_27C_1v2 | extracted |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.7 | 21.0 | ss_m40C_0v9 | extracted |
+| Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.6 | 27.6 | tt_27C_1v2 | extracted |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.6 | 20.8 | ss_m40C_0v9 | extracted |
 | Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.035 to 0.050 | 0.057 | ff_125C_0v9 | model against extracted |
 | Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.15 to 0.17 | 0.24 | ss_m40C_1v32 | model against extracted |
-| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 | 0.026 | ss_m40C_0v9 | model against extracted |
-| IIP3, low range, stretch (dBm) | at least -10 | -11.05 (unmet) | -13.23 | ss_m40C_1v32 | model |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.65 | 2.65 | tt_27C_1v2 | extracted |
-| Model gain, high range (dB) | at least 10 | 27.7 | 20.8 | ss_m40C_0v9 | model |
-| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 3.96 | ss_125C_0v9 | model |
+| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 | 0.027 | ss_m40C_0v9 | model against extracted |
+| IIP3, low range, stretch (dBm) | at least -10 | -11.07 (unmet) | -13.25 | ss_m40C_1v32 | model |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.66 | 2.66 | tt_27C_1v2 | extracted |
+| Model gain, high range (dB) | at least 10 | 27.7 | 20.6 | ss_m40C_0v9 | model |
+| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 3.98 | ss_125C_0v9 | model |
 
-The stretch row for IIP3 is met only at the three hot corners at 0.9 V. The transistors' own two-tone reads -10.90 dBm at tt_27C_1v2 and -13.00 dBm at ss_m40C_1v32 in the low range. Before the two-tone fit the model's IIP3 was set 9.6 dB above the compression point and read -7.4 dBm at tt_27C_1v2.
+The stretch row for IIP3 is met only at the three hot corners at 0.9 V. The transistors' own two-tone reads -10.91 dBm at tt_27C_1v2 and -13.03 dBm at ss_m40C_1v32 in the low range. M3 and node x make the third-order products, and three attempts to raise the intercept each cost the binding rows margin (doc/design_notes.rst, Low range IIP3).
 
-The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints: the third gain range and the second band of the specification's later work are not built yet, and the IIP3 stretch row is unmet.
 
 ![Drawn haclna_core, 347 by 346 um](doc/layout.png)
 
@@ -73,7 +73,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run takes about 21 minutes on 8 cores. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes, which doc/ci_budget.rst breaks down by bench; `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
@@ -88,7 +88,7 @@ and the tests of the measurement code with
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
 | model/ | the Verilog-A model, haclna.va |
 | benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py), the Touchstone writer (touchstone.py) and the operating-point sweep (opsweep.py, `make op-sweep`) |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py), the Touchstone writer (touchstone.py), the operating-point sweep (opsweep.py, `make op-sweep`) and the bench time report (budget.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review table, design notes, the crossings record, the curves and the layout plot |
+| doc/ | datasheet, design review table, design notes, the crossings record, the CI budget, the curves and the layout plot |
