@@ -129,7 +129,7 @@ netlist that Magic extracts, capacitance only, from haclna_core, with the
 coils as lumped models) or from the behavioural model fitted to it. The worst
 figure is taken over the four corners of the specification and five crossing
 corners: ss_125C_0v9_rbcs, ff_125C_0v9, ff_m40C_1v32_rwcs, ss_m40C_1v32 and
-ss_m40C_0v9_pbcs. Every row is met, and the row of the analog configuration,
+ss_m40C_0v9_pbcs. Every binding row is met, and the row of the analog configuration,
 the gain of the drawn core alone (``signoff run signoff/haclna_core.toml``),
 gives the same 27.6 dB at tt_27C_1v2 and 20.6 dB at ss_m40C_0v9.
 
