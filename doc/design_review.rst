@@ -187,10 +187,10 @@ that a line names.
      - CI is planned as a table in doc/ci_budget.rst. Mismatch runs the ac
        steps and the power bench at tt_27C_1v2 only, and each transient was
        shortened against a slow reference run.
-     - ``.ci/run`` prints each bench's seconds. signoff/haclna.toml takes
-       about 90 CPU-minutes with two ranges; the p1db bench alone takes 30
-       of them, so the third range waits for a cheaper compression
-       transient (doc/ci_budget.rst).
+     - ``.ci/run`` prints each bench's seconds. On a clean clone on 8 cores
+       it took 82.4 CPU-minutes and 13 min 11 s with two ranges; the p1db
+       bench alone takes 26 of those minutes, so the third range waits for a
+       cheaper compression transient (doc/ci_budget.rst).
    * - 17
      - Band B through a shared output tank loads d3 to 20 to 99 Ohm or pulls
        band A to 4.1 GHz.
