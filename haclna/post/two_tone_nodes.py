@@ -6,13 +6,15 @@ import sys
 import numpy as np
 
 from haclna import rf
+from haclna.model.decks import TRANSISTOR_TWO_TONE as TWO_TONE
 from haclna.model.fit import intercept_dbm
 from haclna.post import report, run_folder
 from haclna.spiceio import read_table
 
-TONES = (5.6e9, 5.7e9)
-PRODUCTS = (5.5e9, 5.8e9)
-WINDOW = (4e-9, 14e-9)
+# the decks drive the model bench's transistor two-tone
+TONES = TWO_TONE.tones
+PRODUCTS = TWO_TONE.products
+WINDOW = (TWO_TONE.settle, TWO_TONE.settle + TWO_TONE.window)
 SOURCE_OHM = 50.0
 NODES = ("rfin", "gate1", "s1", "d1", "s2", "d2", "gate3", "x", "d3", "out")
 CURRENTS = ("i1", "i2", "i3")
@@ -25,24 +27,19 @@ def amplitudes(time, value, frequencies):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dbm", type=float, default=-40.0, help="available power of each tone")
+    parser.add_argument("--currents", action="store_true", help="the deck also wrote M1, M2 and M3's currents")
     args = parser.parse_args(argv)
     source_amplitude = float(np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (args.dbm / 10)))
-    path = run_folder() / "nodes.txt"
-    table = read_table(path, ["time", *NODES])
-
-    # the drawn core's deck has no device currents
-    header = path.read_text(errors="replace").split("\n", 1)[0].split()
-    currents = tuple(name for name in CURRENTS if name in header)
-    if currents:
-        table = read_table(path, ["time", *NODES, *currents])
+    currents = CURRENTS if args.currents else ()
+    table = read_table(run_folder() / "nodes.txt", ["time", *NODES, *currents])
 
     # Refer each node's products to the input: the intercept is the tone level plus half the
     # distance in dB between the fundamentals and the products at that node.
     for name in NODES + currents:
         fundamentals = amplitudes(table["time"], table[name], TONES)
         products = amplitudes(table["time"], table[name], PRODUCTS)
-        unit = "ua" if name in CURRENTS else "mv"
-        report(f"{name}_tone_{unit}", 1e3 * (1e3 if name in CURRENTS else 1) * float(np.mean(fundamentals)))
+        unit, scale = ("ua", 1e6) if name in CURRENTS else ("mv", 1e3)
+        report(f"{name}_tone_{unit}", scale * float(np.mean(fundamentals)))
         report(f"{name}_products_dbc", 20 * np.log10(np.mean(products) / np.mean(fundamentals)))
         report(f"{name}_iip3_dbm", intercept_dbm(source_amplitude, fundamentals, products))
     return 0
