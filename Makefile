@@ -5,7 +5,7 @@ WORKERS ?= 4
 
 .PHONY: all gmid test rules signoff crossings clean
 
-all: gmid layout model
+all: gmid layout model view
 
 gmid: build/gmid/nmos.csv
 
@@ -28,6 +28,18 @@ layout: build/gds/haclna_core.gds
 
 build/gds/haclna_core.gds: $(wildcard haclna/layout/*.py) haclna/pcells.py $(wildcard spice/*.spice)
 	$(PYTHON) -m haclna.layout --out $@ --pcells build/pcells
+
+# merged view of the extraction, the netlist that every row simulates
+.PHONY: view
+
+CORE_SCHEMATIC = spice/haclna_core.spice spice/lna_input.spice spice/lna_gain.spice spice/lna_bias.spice spice/lna_range.spice
+
+# Clear the view variable so that signoff writes Magic's own netlist, not the view.
+view: build/view/haclna_core.spice
+
+build/view/haclna_core.spice: build/gds/haclna_core.gds haclna/view.py $(CORE_SCHEMATIC)
+	signoff extract -D view= --out build/signoff/extract --to build/extracted signoff/haclna.toml haclna_core
+	$(PYTHON) -m haclna.view build/extracted/haclna_core.spice --schematic $(CORE_SCHEMATIC) --top haclna_core --out $@
 
 layout-plot: doc/layout.png
 
@@ -63,9 +75,8 @@ crossings:
 
 OP_JOBS ?= 2
 
-op-sweep: build/gds/haclna_core.gds
-	signoff extract signoff/haclna.toml haclna_core
-	$(PYTHON) -m haclna.opsweep --netlist build/extracted/haclna_core.spice --out build/opsweep --jobs $(OP_JOBS)
+op-sweep: build/view/haclna_core.spice
+	$(PYTHON) -m haclna.opsweep --netlist build/view/haclna_core.spice --out build/opsweep --jobs $(OP_JOBS)
 
 # curves and S-parameters of the extracted core, outside CI
 .PHONY: plots touchstone
@@ -81,7 +92,7 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 worst_of = $(subst $(comma),$(space),$(patsubst $(1)=%,%,$(filter $(1)=%,$(WORST))))
 CURVE_CORNERS = $(sort tt_27C_1v2 $(foreach figure,gain step nf s11,$(call worst_of,$(figure))))
 
-plots: build/gds/haclna_core.gds
+plots: build/view/haclna_core.spice
 	signoff sim signoff/haclna.toml curves --corner $(call commas,$(CURVE_CORNERS)) --samples 0 -j 3 --out build/signoff/plots.curves
 	signoff sim signoff/haclna.toml p1db --corner $(call worst_of,p1db) --samples 0 -j 1 --out build/signoff/plots.p1db
 	signoff sim signoff/haclna.toml stability --corner $(call worst_of,stability) --samples 0 -j 1 --out build/signoff/plots.stability
@@ -89,7 +100,7 @@ plots: build/gds/haclna_core.gds
 	cp -r build/signoff/plots.p1db/spec/p1db build/signoff/plots.stability/spec/stability build/signoff/plots.transients/spec/
 	$(PYTHON) -m haclna.plots --curves build/signoff/plots.curves --transients build/signoff/plots.transients --out doc $(WORST)
 
-touchstone: build/gds/haclna_core.gds
+touchstone: build/view/haclna_core.spice
 	signoff sim signoff/haclna.toml sparams --corner $(call commas,$(SPEC_CORNERS) $(CROSSINGS)) -j 3 --out build/signoff/touchstone
 	$(PYTHON) -m haclna.touchstone build/signoff/touchstone build/touchstone $(SPEC_CORNERS) $(CROSSINGS)
 
