@@ -1,14 +1,15 @@
 haclna input 1 dB compression, low range
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
-.param f0=5.7e9 dwell={8/f0} start_dbm=-28
+.param f0=5.7e9 small_dbm=-40 start_dbm=-26 step_db=2 settle={24/f0} dwell={10/f0}
 
 * supply, stepped tone, mixer load and range control
-* The tone rises by 2.5 dB every 8 periods, from -28 to -8 dBm. Equal steps
-* leave each one the same settling error, which the gain ratio cancels.
+* The tone holds small_dbm until the tanks have settled, then rises from start_dbm by step_db
+* every dwell. Vac carries only the .ac's 1 V, so v(src) is the open-circuit source in both runs.
 Vsup sup 0 {vdd}
 Rrail sup vdd 1
-Bs src 0 V = sqrt(400*pow(10, (start_dbm + 2.5*floor(time/dwell) - 30)/10)) * sin(2*pi*f0*time)
+Bs tone 0 V = sqrt(400*pow(10, ((time < settle ? small_dbm : start_dbm + step_db*floor((time - settle)/dwell)) - 30)/10)) * sin(2*pi*f0*time)
+Vac src tone dc 0 ac 1
 Rs src rfin 50
 Xdut rfin rfout low_range vdd 0 haclna
 Cmix rfout 0 200f
@@ -25,8 +26,16 @@ Rrange range low_range 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* reference gain at the tone's frequency
+ac lin 1 5.7e9 5.7e9
+let h_re = real(v(rfout)/v(src))
+let h_im = imag(v(rfout)/v(src))
+wrdata ac.txt h_re h_im
+
+* settling level and ten steps, 40 points a period
 save v(src) v(rfout)
-tran 4.386p 12.634n 0 8.772p
+tran 4.386p 21.76n 0 4.386p
 wrdata tone.txt v(src) v(rfout)
 .endc
 .end

@@ -60,9 +60,11 @@ def read_curves(folder, corner):
 
 
 def read_compression(folder, corner):
-    """Input power and gain of each step of the p1db bench, and the P1dB."""
-    pin, gain = compression.read_steps(Path(folder) / "spec" / "p1db" / corner / "tone.txt")
-    return pin, gain, rf.p1db_dbm(pin, gain)
+    """Input power and gain of each step of the p1db bench, its ac gain and the P1dB."""
+    run = Path(folder) / "spec" / "p1db" / corner
+    reference = compression.read_ac_gain(run / "ac.txt")
+    _, pin, gain = compression.read_steps(run / "tone.txt")
+    return pin, gain, reference, rf.p1db_dbm(pin, gain, reference_db=reference)
 
 
 def read_stability(folder, corner):
@@ -155,11 +157,10 @@ def plot_s11(curves, corners, limits, path):
     save(figure, path)
 
 
-def plot_compression(corner, pin, gain, point, limits, path):
+def plot_compression(corner, pin, gain, reference, point, limits, path):
     figure, axes = new_axes()
-    small_signal = float(np.mean(gain[:3]))
     axes.plot(pin, gain, "o-", markersize=3, color="C0", label="gain, low range")
-    axes.axhline(small_signal - 1, color="0.5", linestyle="--", linewidth=1, label="small-signal gain less 1 dB")
+    axes.axhline(reference - 1, color="0.5", linestyle="--", linewidth=1, label="ac gain less 1 dB")
     axes.axvline(point, color="C0", linewidth=1, label=f"P1dB, {point:.1f} dBm")
     axes.axvline(limits["p1db"][0], label=f"limit, {limits['p1db'][0]:g} dBm", **LIMIT_STYLE)
     axes.set_xlabel("Available input power (dBm)")
@@ -220,7 +221,7 @@ def main(argv=None):
             curves[corner] = read_curves(arguments.curves, corner)
         p1db_corner, stability_corner = worst["p1db"][0], worst["stability"][0]
         print(f"plots: reading the p1db run at {p1db_corner} and the stability run at {stability_corner}", flush=True)
-        pin, gain, point = read_compression(arguments.transients, p1db_corner)
+        pin, gain, reference, point = read_compression(arguments.transients, p1db_corner)
         stability = read_stability(arguments.transients, stability_corner)
     except (SimulatorOutputError, ValueError) as error:
         raise SystemExit(f"plots: {error}") from None
@@ -231,7 +232,7 @@ def main(argv=None):
     plot_step(curves, drawn["step"], limits, out / "gain_step.png")
     plot_noise_figure(curves, drawn["nf"], limits, out / "noise_figure.png")
     plot_s11(curves, drawn["s11"], limits, out / "s11.png")
-    plot_compression(p1db_corner, pin, gain, point, limits, out / "p1db.png")
+    plot_compression(p1db_corner, pin, gain, reference, point, limits, out / "p1db.png")
     plot_stability(stability_corner, stability, limits, out / "stability.png")
     return 0
 

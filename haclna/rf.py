@@ -101,20 +101,30 @@ def tone_amplitude(time, value, frequency, start, stop):
     return float(2.0 * abs(phasor) / count)
 
 
-def p1db_dbm(pin_dbm, gain_db, small_signal_points=3):
+def p1db_dbm(pin_dbm, gain_db, small_signal_points=3, reference_db=None):
     """Input 1 dB compression point from a stepped input power.
 
-    Small-signal gain is the mean over the lowest small_signal_points steps.
-    The point is interpolated linearly between the two steps where the gain
-    first falls 1 dB below it. Gain expansion is never taken as compression.
+    The small-signal gain is reference_db where given (a settled figure such
+    as an .ac gain at the tone's frequency), else the mean over the lowest
+    small_signal_points steps. The point is interpolated linearly between the
+    two steps where the gain first falls 1 dB below it. Gain expansion is
+    never taken as compression.
     """
     pin_dbm = _finite_array(pin_dbm, "pin_dbm")
     gain_db = _finite_array(gain_db, "gain_db")
     if pin_dbm.ndim != 1 or gain_db.shape != pin_dbm.shape:
         raise ValueError("pin_dbm and gain_db must be 1-D and of equal length")
-    if int(small_signal_points) != small_signal_points or small_signal_points < 1:
-        raise ValueError("small_signal_points must be a positive whole number")
-    small_signal_points = int(small_signal_points)
+    if reference_db is None:
+        if int(small_signal_points) != small_signal_points or small_signal_points < 1:
+            raise ValueError("small_signal_points must be a positive whole number")
+        small_signal_points = int(small_signal_points)
+    else:
+        reference_db = float(reference_db)
+        if not math.isfinite(reference_db):
+            raise ValueError("reference_db is not finite")
+
+        # The reference stands in for the small-signal steps, but a step must lie below the point
+        small_signal_points = 1
     if pin_dbm.size < small_signal_points + 1:
         raise ValueError(f"{pin_dbm.size} steps, at least {small_signal_points + 1} needed")
 
@@ -126,7 +136,9 @@ def p1db_dbm(pin_dbm, gain_db, small_signal_points=3):
         raise ValueError("two steps have the same input power")
 
     # Find the first step compressed by 1 dB
-    compression = np.mean(gain_db[:small_signal_points]) - gain_db
+    if reference_db is None:
+        reference_db = np.mean(gain_db[:small_signal_points])
+    compression = reference_db - gain_db
     beyond = np.flatnonzero(compression >= 1.0)
     if beyond.size == 0:
         raise ValueError(f"gain never falls by 1 dB (at most {compression.max():.3f} dB) up to {pin_dbm[-1]:g} dBm")

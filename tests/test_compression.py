@@ -130,3 +130,49 @@ def test_p1db_fails_without_compression():
         rf.p1db_dbm(pin_dbm, np.where(pin_dbm < -28.5, 12.0, 10.0))
     with pytest.raises(ValueError):
         rf.p1db_dbm([-30.0, -29.0], [12.0, 10.0])
+
+
+def test_p1db_against_a_reference_gain():
+    pin_dbm = np.arange(-26.0, -6.0, 2.0)
+    gain_db = 20.0 - np.clip(pin_dbm + 18.0, 0.0, None) * 0.25
+
+    # 1 dB under a 20.5 dB reference is 2 dB past the knee, not 4 dB
+    assert rf.p1db_dbm(pin_dbm, gain_db, reference_db=20.5) == pytest.approx(-16.0, abs=1e-9)
+    assert rf.p1db_dbm(pin_dbm, gain_db) == pytest.approx(-14.0, abs=1e-9)
+    with pytest.raises(ValueError, match="not finite"):
+        rf.p1db_dbm(pin_dbm, gain_db, reference_db=float("nan"))
+
+
+def test_p1db_deck_reading(tmp_path):
+    from haclna.post import p1db as compression
+
+    # write the tone as benches/p1db.sp drives it, with a gain that falls 0.5 dB a step after step 3
+    small_dbm, levels = compression.step_levels("low")
+    periods = compression.SETTLE_PERIODS + compression.STEPS * compression.DWELL_PERIODS
+    time = np.arange(periods * 40 + 4) / (40 * FREQUENCY)
+    step = np.floor((time * FREQUENCY - compression.SETTLE_PERIODS) / compression.DWELL_PERIODS).astype(int)
+    level = np.where(step < 0, small_dbm, levels[np.clip(step, 0, compression.STEPS - 1)])
+    gain = 18.0 - 0.5 * np.clip(step - 3, 0, None)
+    source = np.sqrt(400 * 10 ** ((level - 30) / 10)) * np.sin(2 * np.pi * FREQUENCY * time)
+    rows = ["time v(src) v(rfout)"] + [f"{t:.12e} {s:.12e} {s / 2 * 10 ** (g / 20):.12e}" for t, s, g in zip(time, source, gain)]
+    (tmp_path / "tone.txt").write_text("\n".join(rows) + "\n")
+    small_db, pin, gain_db = compression.read_steps(tmp_path / "tone.txt")
+    assert small_db == pytest.approx(18.0, abs=1e-3)
+    assert pin == pytest.approx(levels, abs=1e-3)
+    assert gain_db == pytest.approx(18.0 - 0.5 * np.clip(np.arange(compression.STEPS) - 3, 0, None), abs=1e-3)
+
+    # a deck whose levels differ from the script's is refused
+    with pytest.raises(Exception, match="not the one"):
+        compression.read_steps(tmp_path / "tone.txt", "high")
+
+    # a short transient is refused
+    (tmp_path / "short.txt").write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    with pytest.raises(Exception, match="short of"):
+        compression.read_steps(tmp_path / "short.txt")
+
+    # the ac must be one point at the tone's frequency
+    (tmp_path / "ac.txt").write_text(f"frequency h_re h_im\n{FREQUENCY:.12e} 0 4\n")
+    assert compression.read_ac_gain(tmp_path / "ac.txt") == pytest.approx(20 * math.log10(8), abs=1e-9)
+    (tmp_path / "ac.txt").write_text("frequency h_re h_im\n5.6e9 0 4\n")
+    with pytest.raises(Exception, match="one point"):
+        compression.read_ac_gain(tmp_path / "ac.txt")

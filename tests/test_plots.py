@@ -15,6 +15,7 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "haclna.limits.tom
 # gain 20 dB, falling 0.5 dB a step after step 4, so 1 dB down at step 6
 STEP_GAIN_DB = [20.0 - 0.5 * max(step - 4, 0) for step in range(compression.STEPS)]
 ONE_DB_STEP = 6
+SMALL_DBM, LEVELS_DBM = compression.step_levels("low")
 
 
 def write_table(path, names, columns):
@@ -40,14 +41,19 @@ def write_runs(root):
     for label in plots.RANGES:
         write_table(typical / "spec" / "stability" / "tt" / f"sparam_{label}.txt", names, [sweep] + pad[:2] + pad[2:] * 2 + pad[:2])
 
-    # stepped tone as the p1db bench drives it, 32 samples a period
-    periods = round(compression.DWELL * compression.FREQUENCY)
-    time = np.arange(compression.STEPS * periods * 32 + 4) / (32 * compression.FREQUENCY)
-    step = np.minimum((time / compression.DWELL).astype(int), compression.STEPS - 1)
-    level = compression.FIRST_DBM + compression.STEP_DB * step
+    # stepped tone as the p1db bench drives it, 32 samples a period, and its ac gain
+    periods = compression.SETTLE_PERIODS + compression.STEPS * compression.DWELL_PERIODS
+    time = np.arange(periods * 32 + 4) / (32 * compression.FREQUENCY)
+    step = np.floor((time * compression.FREQUENCY - compression.SETTLE_PERIODS) / compression.DWELL_PERIODS).astype(int)
+    settling = step < 0
+    step = np.clip(step, 0, compression.STEPS - 1)
+    level = np.where(settling, SMALL_DBM, LEVELS_DBM[step])
+    gain = np.where(settling, 20.0, np.array(STEP_GAIN_DB)[step])
     source = np.sqrt(400 * 10 ** ((level - 30) / 10)) * np.sin(2 * np.pi * compression.FREQUENCY * time)
-    output = 10 ** (np.array(STEP_GAIN_DB)[step] / 20) * source / 2
-    write_table(typical / "spec" / "p1db" / "tt" / "tone.txt", ["time", "v(src)", "v(rfout)"], [time, source, output])
+    output = 10 ** (gain / 20) * source / 2
+    folder = typical / "spec" / "p1db" / "tt"
+    write_table(folder / "tone.txt", ["time", "v(src)", "v(rfout)"], [time, source, output])
+    write_table(folder / "ac.txt", ["frequency", "h_re", "h_im"], [[compression.FREQUENCY], [0.0], [-10.0 / 2]])
     return curves, typical
 
 
@@ -65,12 +71,11 @@ def png_size(path):
 
 def test_compression_steps_give_their_power_and_gain(tmp_path):
     _, typical = write_runs(tmp_path)
-    pin, gain, point = plots.read_compression(typical, "tt")
-    # the first step starts the tanks from rest and is not read
-    levels = compression.FIRST_DBM + compression.STEP_DB * np.arange(1, compression.STEPS)
-    assert pin == pytest.approx(levels, abs=1e-3)
-    assert gain == pytest.approx(STEP_GAIN_DB[1:], abs=1e-3)
-    assert point == pytest.approx(compression.FIRST_DBM + compression.STEP_DB * ONE_DB_STEP, abs=1e-2)
+    pin, gain, reference, point = plots.read_compression(typical, "tt")
+    assert reference == pytest.approx(20.0, abs=1e-9)
+    assert pin == pytest.approx(LEVELS_DBM, abs=1e-3)
+    assert gain == pytest.approx(STEP_GAIN_DB, abs=1e-3)
+    assert point == pytest.approx(LEVELS_DBM[ONE_DB_STEP], abs=1e-2)
 
 
 def test_stability_and_noise_figure_of_known_inputs(tmp_path):

@@ -1,6 +1,7 @@
-"""Input 1 dB compression point from the stepped-tone transient."""
+"""Input 1 dB compression point against the deck's own ac gain."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -11,44 +12,94 @@ from haclna.post import report, run_folder
 from haclna.spiceio import SimulatorOutputError, read_table
 
 FREQUENCY = 5.7e9
-DWELL = 8 / FREQUENCY
-READ_PERIODS = 2
 SOURCE_OHM = 50.0
 
-# steps of the bench's tone, the first one included: count, first level and rise (dBm, dB)
-STEPS = 9
-FIRST_DBM = -28.0
-STEP_DB = 2.5
+# tone of benches/p1db.sp and p1db_high.sp: a settling level, then STEPS levels of DWELL_PERIODS
+SETTLE_PERIODS = 24
+DWELL_PERIODS = 10
+READ_PERIODS = 2
+STEPS = 10
+STEP_DB = 2.0
+LEVELS_DBM = {"low": (-40.0, -26.0), "high": (-46.0, -32.0)}
+
+# The settling level must read the ac gain within this, or the transient is not trusted.
+SETTLED_DB = 0.2
+LEVEL_DB = 0.01
 
 
-def read_steps(path, steps=STEPS):
-    """Input power and gain of each step that the P1dB is read from."""
+def step_levels(label):
+    """Source power of the settling level and of each step, in dBm."""
+    small, start = LEVELS_DBM[label]
+    return small, start + STEP_DB * np.arange(STEPS)
+
+
+def read_ac_gain(path):
+    """Gain of the deck's .ac at the tone's frequency, in dB."""
+    table = read_table(path, ["frequency", "h_re", "h_im"])
+    if table["frequency"].size != 1 or not math.isclose(table["frequency"][0], FREQUENCY, rel_tol=1e-9):
+        raise SimulatorOutputError(f"{path}: the ac is not one point at {FREQUENCY:g} Hz")
+    magnitude = abs(complex(table["h_re"][0], table["h_im"][0]))
+    if not magnitude > 0:
+        raise SimulatorOutputError(f"{path}: the ac gain is zero")
+
+    # h is taken against the open-circuit source, half of which reaches a matched input
+    return 20 * math.log10(2 * magnitude)
+
+
+def read_window(table, stop):
+    """Source power in dBm and gain in dB over the READ_PERIODS periods before stop."""
+    start = stop - READ_PERIODS / FREQUENCY
+    source = rf.tone_amplitude(table["time"], table["v(src)"], FREQUENCY, start, stop)
+    output = rf.tone_amplitude(table["time"], table["v(rfout)"], FREQUENCY, start, stop)
+    if not (source > 0 and output > 0):
+        raise SimulatorOutputError(f"no tone in the window that ends at {stop:.4g} s")
+    return 10 * math.log10(source**2 / (8 * SOURCE_OHM) / 1e-3), 20 * math.log10(output / (source / 2))
+
+
+def read_steps(path, label="low"):
+    """Settling level's gain, and the power and gain of each step."""
     table = read_table(path, ["time", "v(src)", "v(rfout)"])
-    if table["time"][-1] < steps * DWELL * 0.999:
-        raise SimulatorOutputError(f"{path}: the transient stops at {table['time'][-1]:.3e} s, short of {steps} steps")
-    pin, gain = [], []
+    ends = (SETTLE_PERIODS + DWELL_PERIODS * np.arange(STEPS + 1)) / FREQUENCY
+    if table["time"][-1] < ends[-1] * 0.999:
+        raise SimulatorOutputError(f"{path}: the transient stops at {table['time'][-1]:.4g} s, short of {STEPS} steps")
+    small_dbm, levels = step_levels(label)
+    readings = [read_window(table, stop) for stop in ends]
 
-    # Skip the first step, because it starts the tanks from rest.
-    for step in range(1, steps):
-
-        # read the last periods of each step
-        stop = (step + 1) * DWELL
-        start = stop - READ_PERIODS / FREQUENCY
-        source = rf.tone_amplitude(table["time"], table["v(src)"], FREQUENCY, start, stop)
-        output = rf.tone_amplitude(table["time"], table["v(rfout)"], FREQUENCY, start, stop)
-        pin.append(10 * np.log10(source**2 / (8 * SOURCE_OHM) / 1e-3))
-        gain.append(20 * np.log10(output / (source / 2)))
-    return np.array(pin), np.array(gain)
+    # check the deck's levels against the script's
+    pin = np.array([power for power, _ in readings])
+    wrong = np.flatnonzero(np.abs(pin - np.concatenate(([small_dbm], levels))) > LEVEL_DB)
+    if wrong.size:
+        raise SimulatorOutputError(f"{path}: level {wrong[0]} reads {pin[wrong[0]]:.3f} dBm, not the one in haclna.post.p1db")
+    gain = np.array([value for _, value in readings])
+    return gain[0], pin[1:], gain[1:]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--range", choices=("low",), default="low", help="gain range of the tone")
-    args = parser.parse_args(argv)
-    pin, gain = read_steps(Path(run_folder()) / "tone.txt")
-    report("p1db_dbm" if args.range == "low" else "p1db_lowest_dbm", rf.p1db_dbm(pin, gain))
-    report(f"gain_{args.range}_ss_db", float(np.mean(gain[:3])))
-    report(f"pin_last_{args.range}_dbm", pin[-1])
+    parser.add_argument("--range", choices=sorted(LEVELS_DBM), default="low", help="gain range of the deck")
+    label = parser.parse_args(argv).range
+    folder = run_folder()
+    try:
+        ac_db = read_ac_gain(folder / "ac.txt")
+        small_db, pin, gain = read_steps(folder / "tone.txt", label)
+    except (SimulatorOutputError, ValueError) as error:
+        print(f"p1db: {error}", file=sys.stderr, flush=True)
+        return 1
+    report(f"gain_{label}_ac_db", ac_db)
+    report(f"settled_offset_{label}_db", small_db - ac_db)
+
+    # refuse a transient that does not reproduce the small-signal gain
+    if not abs(small_db - ac_db) <= SETTLED_DB:
+        print(f"p1db: the settling level reads {small_db - ac_db:+.3f} dB from the ac gain, beyond {SETTLED_DB:g} dB",
+              file=sys.stderr, flush=True)
+        return 1
+    try:
+        point = rf.p1db_dbm(pin, gain, reference_db=ac_db)
+    except ValueError as error:
+        print(f"p1db: {error}", file=sys.stderr, flush=True)
+        return 1
+    report("p1db_dbm" if label == "low" else "p1db_high_dbm", point)
+    report(f"compression_last_{label}_db", ac_db - gain[-1])
     return 0
 
 
