@@ -26,5 +26,14 @@ meas tran power_high avg pwr from=3.0u to=3.2u
 meas tran power_low avg pwr from=3.4u to=3.6u
 echo "power_mw = $&power_high"
 echo "power_mw = $&power_low"
+
+* each range on its own, and the supply current
+let idd = -1000*i(vsup)
+meas tran idd_high avg idd from=3.0u to=3.2u
+meas tran idd_low avg idd from=3.4u to=3.6u
+echo "power_high_mw = $&power_high"
+echo "power_low_mw = $&power_low"
+echo "idd_high_ma = $&idd_high"
+echo "idd_low_ma = $&idd_low"
 .endc
 .end

@@ -25,6 +25,16 @@ wrdata sparam_high.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_
 let s21_db = db(S_2_1)
 meas sp s21_high_5p7_db find s21_db at=5.7e9
 echo "s21_high_5p7_db = $&s21_high_5p7_db"
+let s22_db = db(S_2_2)
+let zout = 50*(1 + S_2_2)/(1 - S_2_2)
+let zout_re = real(zout)
+let zout_im = imag(zout)
+meas sp s22_high_5p7_db find s22_db at=5.7e9
+meas sp zout_high_re_ohm find zout_re at=5.7e9
+meas sp zout_high_im_ohm find zout_im at=5.7e9
+echo "s22_high_5p7_db = $&s22_high_5p7_db"
+echo "zout_high_re_ohm = $&zout_high_re_ohm"
+echo "zout_high_im_ohm = $&zout_high_im_ohm"
 
 * low range
 alter vrange dc = $vhigh
@@ -33,5 +43,15 @@ wrdata sparam_low.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_1
 let s21_db = db(S_2_1)
 meas sp s21_low_5p7_db find s21_db at=5.7e9
 echo "s21_low_5p7_db = $&s21_low_5p7_db"
+let s22_db = db(S_2_2)
+let zout = 50*(1 + S_2_2)/(1 - S_2_2)
+let zout_re = real(zout)
+let zout_im = imag(zout)
+meas sp s22_low_5p7_db find s22_db at=5.7e9
+meas sp zout_low_re_ohm find zout_re at=5.7e9
+meas sp zout_low_im_ohm find zout_im at=5.7e9
+echo "s22_low_5p7_db = $&s22_low_5p7_db"
+echo "zout_low_re_ohm = $&zout_low_re_ohm"
+echo "zout_low_im_ohm = $&zout_low_im_ohm"
 .endc
 .end

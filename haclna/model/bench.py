@@ -173,6 +173,7 @@ def main():
         if own is None:
             continue
         report("iip3_transistors_dbm" if suffix == "lo" else f"iip3_transistors_{name}_dbm", own["iip3_dbm"])
+        report("iip3_larger_product_dbm" if suffix == "lo" else f"iip3_larger_product_{name}_dbm", own["iip3_larger_dbm"])
         report("iip3_dbm" if suffix == "lo" else f"iip3_{name}_dbm", model[suffix]["two_tone"]["iip3_dbm"])
         report("iip3_error_db", abs(model[suffix]["two_tone"]["iip3_dbm"] - own["iip3_dbm"]))
 

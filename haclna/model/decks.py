@@ -283,4 +283,5 @@ def read_two_tone(where, source_amplitude, plan):
         "fundamentals": np.array(fundamentals),
         "products": np.array(products),
         "iip3_dbm": intercept_dbm(source_amplitude, fundamentals, products),
+        "iip3_larger_dbm": intercept_dbm(source_amplitude, fundamentals, [max(products)]),
     }
