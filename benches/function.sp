@@ -14,14 +14,14 @@ Rmix rfout 0 1k
 Vrange range 0 pulse(0 {vdd} 3.1u 100p 100p 100n 1)
 Rrange range low_range 1k
 
-* Step control for the bursts, connected to nothing else. The tone is too small
-* against the bias charges for reltol to resolve it, and coarse steps alias it. A
-* 1 V sine at twice the tone on its own 1 pF, on only during each burst, holds
-* the steps near 15 a tone period there; the marker's corners are breakpoints
-* that cut the step at each burst start, before it can alias the pacing sine.
-Vmark mark 0 pwl(0 0 3.0965u 0 3.09651u 1 3.1u 1 3.10001u 0 3.1965u 0 3.19651u 1 3.2u 1 3.20001u 0 3.3065u 0 3.30651u 1)
-Bpace pace 0 V = v(mark)*sin(4*pi*f0*time)
-Cpace pace 0 1p
+* time grid of the bursts
+* Each burst has a pulse train of its own, connected to nothing else, whose corners are
+* breakpoints 3 ns / 516 apart, under a thirtieth of a period. The tone is too small against
+* the bias charges for reltol to set the step, and the settling part keeps steps of 5 ns.
+.param corner={3n/516}
+Vgrid1 grid1 0 pulse(0 1 3.097u {corner} {corner} {corner} {4*corner} 129)
+Vgrid2 grid2 0 pulse(0 1 3.197u {corner} {corner} {corner} {4*corner} 129)
+Vgrid3 grid3 0 pulse(0 1 3.307u {corner} {corner} {corner} {4*corner} 129)
 
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Hold reltol at 1e-3, because at 1e-4 the RF model's charge nodes stall the cold start-up in sub-ps steps.
@@ -32,7 +32,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(src) v(rfout)
-tran 1n 3.31u 0 5n
+
+* Stop 1 ns after the last burst. With the last grid corner at the stop time, the
+* run at ss_m40C_0v9 had not finished after 15 minutes, and with corners past it
+* ngspice stopped with too small a time step.
+tran 1n 3.311u 0 5n
 wrdata tone.txt v(src) v(rfout)
 .endc
 .end

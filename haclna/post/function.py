@@ -9,23 +9,74 @@ from haclna.post import report, run_folder
 from haclna.spiceio import read_table
 
 FREQUENCY = 5.7e9
+STEPS_PER_PERIOD = 30
 
-# last 1.5 ns of each 3 ns burst: high, low, then high 100 ns after the second toggle
-WINDOWS = {
-    "gain_first_high_db": (3.0985e-6, 3.10e-6),
-    "gain_low_db": (3.1985e-6, 3.20e-6),
-    "gain_high_db": (3.3085e-6, 3.31e-6),
+# bursts of 3 ns in the high range, the low range and the high range again 100 ns after the second toggle
+BURSTS = {
+    "gain_first_high_db": (3.097e-6, 3.10e-6),
+    "gain_low_db": (3.197e-6, 3.20e-6),
+    "gain_high_db": (3.307e-6, 3.31e-6),
 }
+READ_SECONDS = 1.5e-9
+
+# Allow 1 fs on steps and burst ends for rounding of the written time.
+EDGE_SECONDS = 1e-15
+
+
+def longest_step(time, start, stop):
+    """Longest step between time points that overlaps the burst [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise ValueError(f"the time points do not cover the burst {start:.4e}..{stop:.4e} s")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise ValueError("time runs backwards")
+    overlap = (time[1:] > start + EDGE_SECONDS) & (time[:-1] < stop - EDGE_SECONDS)
+    return float(steps[overlap].max())
+
+
+def check_steps(time, bursts=BURSTS, frequency=FREQUENCY, steps_per_period=STEPS_PER_PERIOD):
+    """Refuse a burst whose longest step is over 1/steps_per_period of a period."""
+    limit = 1 / (frequency * steps_per_period)
+    for start, stop in bursts.values():
+        longest = longest_step(time, start, stop)
+        print(f"burst at {start * 1e6:.3f} us: longest step {longest * 1e12:.3f} ps, T/{1 / (frequency * longest):.1f}", flush=True)
+        if longest > limit + EDGE_SECONDS:
+            raise ValueError(f"the burst at {start * 1e6:.3f} us has a step of {longest * 1e12:.3f} ps, "
+                             f"over T/{steps_per_period} ({limit * 1e12:.3f} ps)")
+
+
+def burst_gains(table, bursts=BURSTS, frequency=FREQUENCY):
+    """Gain of each burst in dB, output over half the source voltage, read over its last 1.5 ns."""
+    gains = {}
+    for name, (start, stop) in bursts.items():
+        first = stop - READ_SECONDS
+        source = rf.tone_amplitude(table["time"], table["v(src)"], frequency, first, stop)
+        output = rf.tone_amplitude(table["time"], table["v(rfout)"], frequency, first, stop)
+        gains[name] = 20 * np.log10(output / (source / 2))
+    return gains
+
+
+def range_figures(gains):
+    """Gain step, first high burst less the low one, and the change of the high range across the toggles."""
+    return {
+        "step_db": gains["gain_first_high_db"] - gains["gain_low_db"],
+        "high_change_db": abs(gains["gain_first_high_db"] - gains["gain_high_db"]),
+    }
 
 
 def main():
-    table = read_table(run_folder() / "tone.txt", ["time", "v(src)", "v(rfout)"])
-    if table["time"][-1] < 3.31e-6 * 0.9999:
-        raise SystemExit(f"the transient stops at {table['time'][-1]:.4e} s")
-    for name, (start, stop) in WINDOWS.items():
-        source = rf.tone_amplitude(table["time"], table["v(src)"], FREQUENCY, start, stop)
-        output = rf.tone_amplitude(table["time"], table["v(rfout)"], FREQUENCY, start, stop)
-        report(name, 20 * np.log10(output / (source / 2)))
+    try:
+        table = read_table(run_folder() / "tone.txt", ["time", "v(src)", "v(rfout)"])
+        check_steps(table["time"])
+        gains = burst_gains(table)
+    except ValueError as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for name, value in gains.items():
+        report(name, value)
+    for name, value in range_figures(gains).items():
+        report(name, value)
     return 0
 
 
