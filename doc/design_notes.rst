@@ -311,7 +311,9 @@ Whole-circuit transient unmeasured on the extracted core
    bench gives about 15 samples a period and reads 27.7 dB high, 21.4 dB
    low and 27.7 dB high again at tt_27C_1v2 on the extracted core, in
    2 min 39 s (``signoff sim signoff/haclna.toml function --corner
-   tt_27C_1v2``).
+   tt_27C_1v2``). The bursts after a range change got fewer points than the
+   rest, and the pacing sine was replaced by a fixed grid (Merged extracted
+   view).
 
 Model fit of the input reactance lost its capacitor
    The first fit of Zin solved for lin and 1/cin together, columns that
@@ -804,6 +806,161 @@ p1db bench stopped at the top step
    step. The same deck ran through with Rl at 390 Ohm and read -16.69 dBm.
    The cause was not found, so Rl stays at 390 Ohm.
 
+Merged extracted view
+---------------------
+
+Every row now runs on the merged view that ``make view`` writes with
+``python3 -m haclna.view`` from the netlist of ``signoff extract``. The
+figures below come from ``signoff sim`` runs on 2026-12-24, on the merged
+view unless a line names the finger-by-finger view (Magic's own netlist,
+``-D view=build/extracted/haclna_core.spice``).
+
+Finger-by-finger extraction slow and short of gate resistance
+   Magic returned 1,112 MOS instances, 864 of them single fingers of the bias
+   generator's DC devices and 248 single fingers of the RF cells. Each one
+   was a PSP evaluation at every time point, so the p1db bench took about
+   190 s a corner, and the kit's RF model put its 40 Ohm gate lump on every
+   finger, so M1's 48 fingers read 0.83 Ohm of gate resistance where its 8
+   drawn cells read 5 Ohm. The view merges parallel DC fingers of one size
+   on the same nets into one device (w summed, ng the count, junction areas
+   and perimeters summed in the merged device's orientation) and splits each
+   RF group into as many instances as the schematic has on the same nets,
+   each with the schematic's finger count. That leaves 20 DC and 44 RF
+   devices. The kit draws a device's mismatch from its total w and l, so a
+   merged device keeps the sigma of its fingers together. With the coils of
+   the next entry, the two views read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Fingers, tt_27C_1v2
+        - Merged, tt_27C_1v2
+        - Fingers, ss_125C_0v9
+        - Merged, ss_125C_0v9
+      * - Gain, high range, least over the band (dB)
+        - 26.82
+        - 26.75
+        - 22.46
+        - 22.61
+      * - Step (dB)
+        - 6.27 to 6.28
+        - 6.41 to 6.45
+        - 5.74 to 5.84
+        - 5.85 to 5.94
+      * - S11, both ranges (dB)
+        - -13.5 and -13.4
+        - -14.6 and -14.5
+        - -12.4 and -12.2
+        - -15.4 and -15.2
+      * - Noise figure, high range (dB)
+        - 2.70
+        - 2.75
+        - 4.05
+        - 4.09
+      * - P1dB, low range (dBm)
+        - -15.68
+        - -15.48
+        - -14.95
+        - -14.75
+      * - Supply power, high and low range (mW)
+        - 11.07 and 11.18
+        - 11.07 and 11.18
+        - 7.41 and 7.51
+        - 7.41 and 7.51
+      * - Step over 30 seeds at tt_27C_1v2 (dB)
+        - 6.19 to 6.36
+        -
+        -
+        - 6.23 to 6.62 (merged)
+
+   The ac, noise, p1db and power benches took 19.5, 9.5, 296 and 14 s a
+   corner on the fingers and 1.6, 2.8, 63 and 3.0 s on the merged view, in
+   runs that shared the machine with other simulations (the p1db bench took
+   15 to 18 s a corner on the merged view on a quieter machine). The seeds
+   draw different numbers on the two netlists, because the instances
+   differ, so the two spreads are not sample for sample.
+
+Match and step off centre on the merged view
+   With each drawn cell's gate lump back, the input resonance moved and the
+   gain of the high range rose more than the low range's. Over the nine
+   corners S11 read -11.3 dB at tt_27C_1v2 and -10.67 dB at ff_m40C_1v32
+   (target -12 dB), and the step over 30 seeds at every corner reached
+   7.38 dB at ff_m40C_1v32 (target 7.2 dB). Lg 2.2 nH, Ls 0.9 nH and Lout
+   2.2 nH were the coils then. Three attempts followed, each run on the
+   ac and noise decks of the merged view at the nine corners with the coils
+   as parameters.
+
+   1. Lg from 1.9 to 2.6 nH against Ls from 0.6 to 1.0 nH. Lg 2.4 nH and
+      Ls 0.8 nH put S11 under -14 dB at every corner, but the step kept its
+      spread, because the match hardly moves the step.
+   2. The steering pair and the load. Ma and Mb at 0.15 um instead of
+      0.13 um left the step where it was. Rl at 3.0 um instead of 3.5 um
+      took 0.14 dB off the step and 0.55 dB off the least gain. Mb's drains
+      on vdd instead of vdd2 took 0.25 dB off, so part of the step's excess
+      is vdd2 ripple that reaches Ma's gate, but it moves a drawn net.
+      None was kept.
+   3. Lout from 1.6 to 2.2 nH, which moves the d3 tank against the
+      high range's larger gm at node x. 1.8 nH gave a step of 5.77 to
+      6.91 dB, 1.75 nH 5.70 to 6.83 dB with a least gain of 21.53 dB, and
+      1.7 nH 5.61 to 6.72 dB.
+
+   Lg is now 2.4 nH, Ls 0.8 nH and Lout 1.7 nH. The step over 30 seeds at
+   every corner is 5.35 (ss_m40C_0v9) to 6.88 dB (ff_m40C_1v32), S11 is
+   -14.3 dB at worst (ff_m40C_1v32), the noise figure 4.09 dB at worst
+   (ss_125C_0v9) and the least gain 21.16 dB (ss_m40C_0v9_pbcs).
+
+Bypass fault near the step's limit
+   Without XCmb, on a view remade from the patched layout, the step fell
+   only to 4.47 to 5.11 dB over the nine corners, so no_mb_gate_bypass
+   fails gain_step at ss_m40C_0v9 alone, by 0.03 dB (faults check of
+   ``signoff run signoff/haclna.toml --only faults``). A second entry,
+   no_mb_gate_bypass_mismatch, plants the same patch against the step over
+   30 seeds at every corner, where 39 of 540 values fall under 4.5 dB
+   (4.34 dB at worst). Both entries are caught.
+
+P1dB reference read from unsettled steps
+   The p1db bench read its reference from the first steps of 8 periods,
+   which were still rising when read, so P1dB read 0.4 to 2.1 dB high. The
+   deck now runs a .ac at 5.7 GHz in the same run and takes the reference
+   from it. Holding the first level at -24 dBm for 24 periods did not give
+   the ac gain either: it read 0.22 dB high at a step limit of T/20 and kept
+   rising for about 200 periods, to 0.37 dB over the ac gain. At -40 dBm the
+   same run settled within 20 periods, 0.07 dB over the ac gain at T/40 and
+   0.02 dB at T/80, and at -30 dBm it rose by 0.08 dB. The rise is gain
+   expansion: in the saved nodes of that run mb_gate falls by 4.5 mV over
+   those 200 periods and node x by 2.8 mV, so the tone shifts the steering
+   pair's bias. The tone now holds -40 dBm for 24 periods, which must
+   read the ac gain within 0.2 dB, and then rises from -26 dBm in ten 2 dB
+   steps of 10 periods at a step limit of T/40 (4.386 ps), each read over
+   its last 2 periods. A slow reference at tt_27C_1v2 with steps of 60
+   periods at T/80 read -14.32 dBm against -15.48 dBm, in 148 s of ngspice
+   against 27 s. The longer steps let the expansion build (up to 0.5 dB),
+   so the short steps read the compression about 1.2 dB low, on the safe
+   side of the row. Every corner ran through with the trapezoidal method and
+   the default trtol, so no deck needs method=gear. The settling level read
+   -0.06 to +0.15 dB from the ac gain over the nine corners.
+
+Function bursts at a varying step density
+   The pacing sine of the function bench gave 14.7 points a period in the
+   bursts after a range change and 23 to 27 elsewhere, and the bursts read
+   -0.49 to +1.14 dB from the ac gain at 5.7 GHz over the nine corners. Each
+   burst now has a pulse train of its own, connected to nothing else, whose
+   corners are breakpoints 3 ns / 516 apart (T/30.17). ngspice cuts the
+   order and the step at each breakpoint, so the bursts take 134 to 331
+   points a period, and the post script fails a burst whose longest step is
+   over T/30. The bursts now read -0.20 to +0.07 dB from the ac gain and
+   the step -0.03 to +0.12 dB from it. At ss_m40C_0v9 grids of T/60 and
+   T/120 read the low burst 0.06 and 0.09 dB higher than T/30, and the last
+   high burst read 21.794 dB after two range changes against 21.797 dB with
+   the pin held. The older deck on this tree read 21.736 against 21.734 dB
+   there, so the 0.84 dB gap between those two runs seen on the earlier
+   core did not come back. A stop time on the last grid corner stalled the
+   run at ss_m40C_0v9 for over 15 minutes, and corners past the stop time
+   stopped it with too small a time step, so the run stops 1 ns after the
+   last burst. The bench takes 9 to 18 s of ngspice a corner against 3 to
+   5 s before.
+
 Third gain range
 ----------------
 
@@ -870,16 +1027,19 @@ P1dB read high from short steps
    run with it the bench stopped with too small a time step at node vdd near
    -10.5 dBm at ff_m40C_1v32, ff_m40C_1v32_rwcs, ss_m40C_0v9_pbcs and
    ss_m40C_1v32, and so did trtol 20, trtol 200 and reltol 1e-3 in other
-   runs. The bench keeps the default trtol. It rises by 2.5 dB every 8
-   periods from -28 to -8 dBm, and reads -16.69 dBm at tt_27C_1v2 in about
-   185 s and finishes at those four corners.
+   runs. The bench keeps the default trtol. It rose by 2.5 dB every 8
+   periods from -28 to -8 dBm, and read -16.69 dBm at tt_27C_1v2 in about
+   185 s on the finger-by-finger core. Its reference was still rising, and
+   the deck now reads against its own .ac (Merged extracted view).
 
 Function bench bursts
    The bursts of 8 ns, read over their last 4 ns, and the 1 ns step limit of
    the settling part took 167 s. Bursts of 3 ns read over their last 1.5 ns,
    with a 5 ns step limit outside the bursts, read 27.62, 21.30 and 27.61 dB
    against 27.69, 21.42 and 27.70 dB, in 44 s. The tanks are then 0.1 dB
-   short of settled, against a margin of more than 11 dB on the rows.
+   short of settled, against a margin of more than 11 dB on the rows. The
+   bursts keep that length, on the fixed grid of the entry Function bursts
+   at a varying step density.
 
 Power bench step
    A 10 ns step limit instead of 5 ns gives the same 11.067 and 11.184 mW in
