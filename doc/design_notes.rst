@@ -961,6 +961,16 @@ Function bursts at a varying step density
    last burst. The bench takes 9 to 18 s of ngspice a corner against 3 to
    5 s before.
 
+Layout build started KLayout for every PCell
+   ``make all`` took 2 min 47 s of wall time and 3.8 CPU-minutes on a clean
+   tree, and 150 s of that went to the layout, which started a KLayout
+   process for each of its 38 kit cells. Each start loads the kit's PCell
+   library in about 3 s. The layout now keeps one KLayout process that
+   draws every cell it asks for, over its stdin, and fails on any answer
+   but a drawn cell. ``make all -j4`` on a clean tree then took 24 s of wall
+   time and 1.5 CPU-minutes, and the GDS has the same shapes and labels on
+   every layer as before (a KLayout XOR of both files, run once).
+
 Third gain range
 ----------------
 

@@ -18,8 +18,11 @@ def build(out, pcells):
     top = gdstk.Cell(TOP)
     library.add(top)
     kit = Kit(pcells)
-    core = Core(devices, kit, top)
-    core.draw()
+    try:
+        core = Core(devices, kit, top)
+        core.draw()
+    finally:
+        kit.close()
     library.add(*top.dependencies(True))
     (x0, y0), (x1, y1) = top.bounding_box()
     out.parent.mkdir(parents=True, exist_ok=True)

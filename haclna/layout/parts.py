@@ -188,12 +188,46 @@ def pcell_request(device):
 
 
 class Kit:
-    """Kit PCells, drawn by KLayout into one GDS each and read back."""
+    """Kit PCells, drawn by one KLayout process into one GDS each and read back."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
         self.cells = {}
         self.script = ROOT / "haclna" / "pcells.py"
+        self.process = None
+
+    def _draw(self, name, params, path):
+        """Ask the KLayout process for one variant, starting it on the first request."""
+        if self.process is None:
+            environment = dict(os.environ)
+            environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+            command = ["klayout", "-b", "-r", str(self.script)]
+            self.process = subprocess.Popen(
+                command, env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True
+            )
+        text = ",".join(f"{k}={v}" for k, v in params.items())
+        self.process.stdin.write(f"{name}\t{text}\t{path}\n")
+        self.process.stdin.flush()
+        other = []
+        while True:
+            answer = self.process.stdout.readline()
+            if not answer or answer.startswith("pcells: "):
+                break
+            other.append(answer.strip())
+        if not answer.startswith("pcells: drew ") or not path.is_file():
+            code = self.process.poll()
+            said = " | ".join(other + [answer.strip() or "no answer"])
+            raise RuntimeError(f"KLayout failed on {path.stem} (exit {code}): {said}")
+
+    def close(self):
+        """End the KLayout process and fail if it did not exit cleanly."""
+        if self.process is None:
+            return
+        self.process.stdin.close()
+        code = self.process.wait()
+        self.process = None
+        if code != 0:
+            raise RuntimeError(f"KLayout PCell process exited with {code}")
 
     def cell(self, name, params):
         key = name + "".join(f"_{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
@@ -202,13 +236,7 @@ class Kit:
         path = self.folder / f"{key}.gds"
         if not path.is_file() or path.stat().st_mtime < self.script.stat().st_mtime:
             self.folder.mkdir(parents=True, exist_ok=True)
-            environment = dict(os.environ)
-            environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
-            text = ",".join(f"{k}={v}" for k, v in params.items())
-            command = ["klayout", "-b", "-r", str(self.script), "-rd", f"device={name}", "-rd", f"params={text}", "-rd", f"out={path}"]
-            result = subprocess.run(command, env=environment, capture_output=True, text=True)
-            if result.returncode != 0 or not path.is_file():
-                raise RuntimeError(f"KLayout failed on {key}:\n{result.stdout}\n{result.stderr}")
+            self._draw(name, params, path)
             log(f"drew PCell {key}")
         cells = gdstk.read_gds(str(path)).top_level()
         if len(cells) != 1:
