@@ -10,7 +10,9 @@ drawn core. Cases 14 and 15 came from a reading of the specification's
 crossing corners. Cases 16 to 19 came from a third review, once the
 specification was signed off, of the third gain range, the second band, the
 CI budget and the layout script, and cases 20 to 23 from a review of that
-signed-off landing.
+signed-off landing. Cases 24 to 28 came from a fourth review, of the
+extracted view that the rows were judged on, the compression and function
+benches, and the CI budget.
 
 Figures in cases 1 to 8, 14 and 15 come from the schematic of the first
 circuit on the plain MOS model, in one ``signoff run signoff/haclna.toml``
@@ -22,7 +24,12 @@ Figures in cases 9 to 13 come from the extracted core, in the
 unless a line names a block bench on the schematic. Figures in cases 16 to
 23 come from the extracted core in the ``signoff run
 signoff/haclna.toml`` of 2026-12-24 after the bias rework, or from the run
-that a line names.
+that a line names. Every row is now judged on the merged extracted view
+(case 24), and the figures in cases 6, 7, 9, 10, 12, 18, 20, 21 and 24 to
+28 come from the ``signoff run`` of both configurations on that view made
+on 2026-12-24 with Lg 2.4 nH, Ls 0.8 nH and Lout 1.7 nH, over the nine
+corners, unless a line names another run. The other cases keep the figures
+of the runs they name, as the record of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -93,16 +100,20 @@ that a line names.
      - Separate rails vdd1 and vdd2, each fed through rppd (Rf1, Rf2) and
        held by 20 pF of MIM.
      - ac bench (gain_step) and stability bench, both with the 1 Ohm rail.
-       Rollett k is at least 128 from 1 to 20 GHz in both ranges. The loop
-       gain through the supply is not printed.
+       Rollett k is at least 64.5 from 1 to 20 GHz in both ranges at every
+       corner (ff_m40C_1v32), on the merged view. The loop gain through the
+       supply is not printed.
    * - 7
      - Every corner. No row saw a range change, so a slow mb_gate would pass.
      - medium
      - The function bench runs tones in the high, low and high range, and
        takes gain_high_db 100 ns after the second toggle.
-     - function bench, rows function_typical and function. The last tone
-       gives 27.8 dB at tt_27C_1v2 and at least 23.0 dB everywhere, within
-       0.01 dB of the first high-range tone.
+     - function bench, rows function_typical, function, function_step and
+       function_high_change, on the merged view. The last tone gives
+       27.54 dB at tt_27C_1v2 and at least 21.79 dB everywhere
+       (ss_m40C_0v9), within 0.003 dB of the first high-range tone at every
+       corner, and the step between the first high and the low tone is 5.73
+       to 6.70 dB.
    * - 8
      - ss_125C_0v9. Mirror PMOS of 10 um length settle too slowly for a tone
        inside 600 ns.
@@ -120,8 +131,9 @@ that a line names.
      - Cin's top plate faces M1's gate. The d2 tank has a 1.62 nH coil and a
        smaller tap, so stage two's share of F - 1 fell. The rows of M1, M2
        and M3 cells were drawn, and the coils set on the extracted netlist.
-     - noise bench, row nf, on the extracted core. The worst is 3.97 dB at
-       ss_125C_0v9 (target 4.5). The noise shares bench prints each block's
+     - noise bench, row nf, on the merged view. The worst is 4.09 dB at
+       ss_125C_0v9 (target 4.5), against 3.97 dB on the finger-by-finger
+       core before each drawn cell's gate lump was kept (case 26). The noise shares bench prints each block's
        share of F - 1 on the schematic. At ss_125C_0v9 and 5.7 GHz, with F - 1
        of 1.79, M1 takes 0.46, M3 0.26, M2 0.26, Lg 0.22, L2 0.19 and Ma 0.17.
        At ff_125C_0v9, with 1.77, M1 takes 0.43, M3 0.40, Lg 0.22 and M2 0.22.
@@ -132,9 +144,11 @@ that a line names.
      - The M3 cells face the Ma and Mb column across one node x track. Ma
        and Mb alternate with a dummy at each end. Lout (2.2 nH) is centred on
        the extracted d3 tank.
-     - ac bench, rows gain_step and gain_step_mismatch, on the extracted
-       core. The step is 5.74 to 6.93 dB over every corner, and 6.14 to
-       6.68 dB over the 30 seeds at tt_27C_1v2.
+     - ac bench, rows gain_step, gain_step_mismatch and
+       gain_step_mismatch_corners, on the merged view. The step is 5.61 to
+       6.72 dB over every corner, 6.23 to 6.62 dB over the 30 seeds at
+       tt_27C_1v2, and 5.35 (ss_m40C_0v9) to 6.88 dB (ff_m40C_1v32) over the
+       30 seeds at every corner.
    * - 11
      - Every corner once the core is drawn. Row benches probed inner devices
        and nets, which extraction renames, so ngspice stops.
@@ -153,8 +167,12 @@ that a line names.
      - medium
      - no_mb_gate_bypass patches spice/lna_gain.spice and the layout script
        together, and its build remakes the GDS.
-     - faults check of signoff/haclna.toml, which passes: without XCmb the
-       gain_step row fails on the extracted core. The layout fault open_via
+     - faults check of signoff/haclna.toml, which passes. Each circuit
+       fault's build remakes the merged view from its own GDS. Without XCmb
+       the step falls to 4.47 to 5.11 dB over the nine corners, so
+       no_mb_gate_bypass fails gain_step at ss_m40C_0v9, and
+       no_mb_gate_bypass_mismatch fails gain_step_mismatch_corners (39 of
+       540 values under 4.5 dB, 4.34 dB at worst). The layout fault open_via
        fails LVS in signoff/haclna_core.toml.
    * - 13
      - The analog configuration had no locked limits of its own.
@@ -205,9 +223,10 @@ that a line names.
        active-low, so the gmin stepping of the operating point no longer
        holds the core in a partly-on state, and MC1 sits on a shifted
        stack so that MN1, MN2, MC1 and MC2 keep at least 30 mV over VDSsat.
-     - Every row at ss_m40C_0v9_pbcs: gain 22.5 dB, step 5.94 to 6.15 dB,
-       S11 -15.8 dB, noise figure 2.82 dB, k at least 118.9, start-up
-       current 6.01 mA, P1dB -13.6 dBm. ``make op-sweep`` converges at 48 of 48 combinations
+     - Every row at ss_m40C_0v9_pbcs, on the merged view: gain 21.16 dB
+       (the least of the nine corners), step 5.81 to 5.93 dB, S11 -15.5 dB,
+       noise figure 2.87 dB, k at least 110.9, start-up current 6.04 mA,
+       P1dB -12.46 dBm. ``make op-sweep`` converges at 48 of 48 combinations
        (46 before). The bias block bench's least margin is 37 mV (MN2 at
        ff_125C_0v9), doc/crossings.rst.
    * - 19
@@ -227,17 +246,17 @@ that a line names.
      - The model's third-order term is fitted to a two-tone of the
        transistors in each range, and the row model_iip3_agreement holds
        them within 1 dB.
-     - model bench at every corner: the transistors' low range reads
-       -10.91 dBm at tt_27C_1v2 and -13.03 dBm at worst (ss_m40C_1v32), and
-       the model agrees within 0.24 dB. The stretch row iip3 is unmet at 6
-       of 9 corners after three recorded attempts (doc/design_notes.rst,
-       Low range IIP3).
+     - model bench at every corner, on the merged view: the transistors'
+       low range reads -10.48 dBm at tt_27C_1v2 and -12.53 dBm at worst
+       (ss_m40C_1v32), and the model agrees within 0.175 dB. The stretch row
+       iip3 is unmet at 5 of 9 corners after three recorded attempts
+       (doc/design_notes.rst, Low range IIP3).
    * - 21
      - The model's noise figure read 0.2 to 0.4 dB above the transistors'.
      - medium
      - Three white noise sources in the model, fitted over the band.
-     - model bench, row model_nf_agreement: at most 0.027 dB apart
-       (ss_m40C_0v9).
+     - model bench, row model_nf_agreement: at most 0.025 dB apart
+       (ss_m40C_0v9), on the merged view.
    * - 22
      - MC1 sat 28 mV inside triode at ff_125C_0v9, and the 30 seeds there
        were run on a mirror of 54 fingers, not the 48 drawn.
@@ -253,3 +272,88 @@ that a line names.
      - Case 11 updated. Each plot shows the typical corner and its figure's
        worst corner, and ``make plots`` was run again.
      - doc/datasheet.rst, plots from ``make plots`` of 2026-12-24.
+   * - 24
+     - Every transient at every corner. Magic returns 1,112 MOS instances,
+       864 of them single fingers of the bias generator's DC devices, each a
+       PSP evaluation at every time point, so the p1db bench took about
+       180 s a corner and the third range and band B did not fit the CI
+       budget.
+     - high
+     - ``make view`` writes a merged view from the netlist of ``signoff
+       extract`` (``python3 -m haclna.view``): parallel DC fingers of one
+       size on the same nets become one device, RF fingers are regrouped by
+       drawn cell (case 26), resistors and capacitors pass through. Both
+       configurations name it with ``extracted``, and each circuit fault
+       remakes it from its own GDS.
+     - Every row runs on the view (20 DC and 44 RF devices). Both views
+       were run at tt_27C_1v2 and ss_125C_0v9 and the step over 30 seeds at
+       tt_27C_1v2 on both (doc/design_notes.rst, Merged extracted view):
+       the p1db bench took 63 s a corner on the view against 296 s on the
+       fingers in that run, the ac bench 1.6 s against 19.5 s. LVS and pex
+       of ``signoff run signoff/haclna_core.toml`` pass on the view. The
+       faults check catches no_mb_gate_bypass on a remade view (case 12).
+       tests/test_view.py holds the view's counts and sums on a small
+       netlist, and its failures on a garbled line and on a finger count
+       that the cells do not divide.
+   * - 25
+     - Compression transients at the cold corners stopped with 'Timestep
+       too small' at node vdd, and a looser trtol that ran through read
+       P1dB 1.7 dB high.
+     - high
+     - Compression transients keep the default trtol, and run with
+       method=gear only where the trapezoidal run stops. Each change of the
+       deck is checked once against a slow reference at one corner.
+     - p1db row at every corner: on the merged view every corner ran
+       through with the trapezoidal method at the default trtol, so no deck
+       uses gear. A slow reference at tt_27C_1v2 (60-period steps at T/80)
+       read -14.32 dBm against the row's -15.48 dBm (doc/design_notes.rst,
+       P1dB reference read from unsettled steps). The lowest range's
+       compression is not built yet (third_range on signoff/pending).
+   * - 26
+     - Every corner, noise figure and gain. The kit's RF model puts its
+       40 Ohm gate lump on every extracted finger, so M1's 48 fingers read
+       0.83 Ohm of gate resistance where its 8 drawn cells read 5 Ohm, and
+       the noise figure read about 0.3 dB low.
+     - medium
+     - The view splits each RF device's fingers into as many instances as
+       the schematic has on the same nets, each with the schematic's finger
+       count; a count that the cells do not divide is an error. Lg, Ls and
+       Lout were re-centred on the view (2.4, 0.8 and 1.7 nH).
+     - noise and ac rows on the merged view. At tt_27C_1v2 the noise figure
+       reads 2.75 dB against 2.70 dB on the fingers, and 4.09 against
+       4.05 dB at ss_125C_0v9 (both with the new coils). Over the nine
+       corners the gain is at least 21.16 dB, the step 5.61 to 6.72 dB and
+       5.35 to 6.88 dB over 30 seeds at every corner, S11 at most -14.27 dB
+       and the noise figure at most 4.09 dB. The three attempts of the
+       re-centring are in doc/design_notes.rst (Match and step off centre
+       on the merged view).
+   * - 27
+     - P1dB at every corner. The small-signal steps were still rising when
+       read, so the reference read 0.2 to 0.6 dB under the ac gain at
+       5.7 GHz and P1dB read high.
+     - medium
+     - The p1db deck runs a .ac at 5.7 GHz in the same run and takes the
+       reference from it. A settling level at -40 dBm for 24 periods must
+       read that ac gain within 0.2 dB, then ten 2 dB steps of 10 periods
+       from -26 dBm, at a step limit of T/40.
+     - p1db row at every corner: -15.48 dBm at tt_27C_1v2 and -16.83 dBm
+       at worst (ff_125C_0v9), against the limit of -22 dBm. The settling
+       level read -0.06 to +0.15 dB from the ac gain. The high range's
+       bench p1db_high, run by no row, reads -18.50 dBm at tt_27C_1v2 and
+       -20.49 dBm at ff_125C_0v9 (``signoff sim`` runs of 2026-12-24).
+   * - 28
+     - Whole-circuit function at ss_m40C_0v9. The bursts after a range
+       change got fewer time points than the rest, the readings were -1.1
+       to +0.66 dB from the ac gain, and no row held the step in the whole
+       circuit.
+     - low
+     - Each burst runs on a fixed grid of breakpoints 3 ns / 516 apart
+       (T/30.17), and the post script fails a burst whose longest step is
+       over T/30. Rows of the project's own, function_step and
+       function_high_change, hold the step to 4.5 to 7.5 dB and the two
+       high bursts within 0.5 dB, at every corner.
+     - function bench at every corner: step 5.73 to 6.70 dB, the two high
+       bursts within 0.003 dB, and the bursts -0.20 to +0.07 dB from the
+       ac gain. At ss_m40C_0v9 the last high burst reads 21.794 dB after
+       two range changes against 21.797 dB with the pin held, so the
+       0.84 dB gap did not come back on this core.

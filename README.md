@@ -28,34 +28,37 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 
 ## Results
 
-Every row is judged on the extracted core: `signoff/haclna.toml` simulates the netlist that Magic extracts (capacitance only) from the drawn haclna_core, with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to that extracted core by the model bench. The figures below come from a `signoff run signoff/haclna.toml` made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`), except the P1dB row, which comes from `signoff sim` runs of the p1db bench at the nine corners after it went back to the default trtol, and the analog configuration's row, from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds at tt_27C_1v2. The [datasheet](doc/datasheet.rst) gives every row with its curves.
+Every row is judged on the merged extracted view of the core: `make view` extracts the drawn haclna_core with Magic (capacitance only) through `signoff extract`, merges the parallel fingers of each DC device and regroups the RF fingers by drawn cell, so that each cell keeps the gate resistance of the kit's RF model (`python3 -m haclna.view`). `signoff/haclna.toml` simulates that view with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to the same view by the model bench. The figures below come from the `signoff run signoff/haclna.toml` on the merged view made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`), and the analog configuration's row from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds. The [datasheet](doc/datasheet.rst) gives every row with its curves, the supply current of each range at every corner, the output interface, and P1dB and IIP3 of both ranges.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 27.6 | 20.6 | ss_m40C_0v9 | extracted |
-| Gain, high range, analog configuration (dB) | at least 10 | 27.6 | 20.6 | ss_m40C_0v9 | extracted |
-| Gain step (dB) | 4.5 to 7.5 | 6.26 to 6.56 | 5.74 to 6.93 | ss_125C_0v9, ff_m40C_1v32 | extracted |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.18 to 6.65 over 30 seeds | 6.18 to 6.65 | tt_27C_1v2, samples 2 and 9 | extracted |
-| Noise figure, high range (dB) | at most 5.0 | 2.66 | 3.98 | ss_125C_0v9 | extracted |
-| S11, both ranges (dB) | at most -8 | -16.1 to -15.7 | -14.9 | ss_m40C_0v9 | extracted |
-| Input P1dB, low range (dBm) | at least -22 | -16.7 | -17.4 | ff_125C_0v9 | extracted |
-| Supply power, both ranges (mW) | at most 14 | 11.0 to 11.1 | 11.1 | tt_27C_1v2 | extracted |
-| Supply power with mismatch (mW) | at most 14 | 10.6 to 11.5 over 30 seeds | 11.5 | tt_27C_1v2, sample 27 | extracted |
-| Rollett k, 1 to 20 GHz | above 1 | 87.2 to 238 | 75.5 | ff_m40C_1v32 | extracted |
-| Supply current after start-up (mA) | at least 2 | 9.18 | 4.99 | ss_m40C_0v9 | extracted |
-| Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.6 | 27.6 | tt_27C_1v2 | extracted |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.6 | 20.8 | ss_m40C_0v9 | extracted |
-| Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.035 to 0.050 | 0.057 | ff_125C_0v9 | model against extracted |
-| Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.15 to 0.17 | 0.24 | ss_m40C_1v32 | model against extracted |
-| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 | 0.027 | ss_m40C_0v9 | model against extracted |
-| IIP3, low range, stretch (dBm) | at least -10 | -11.07 (unmet) | -13.25 | ss_m40C_1v32 | model |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.66 | 2.66 | tt_27C_1v2 | extracted |
-| Model gain, high range (dB) | at least 10 | 27.7 | 20.6 | ss_m40C_0v9 | model |
-| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 3.98 | ss_125C_0v9 | model |
+| Gain, high range (dB) | at least 10 | 26.75 | 21.16 | ss_m40C_0v9_pbcs | merged view |
+| Gain, high range, analog configuration (dB) | at least 10 | 26.75 | 21.25 | ss_m40C_0v9 (its four corners) | merged view |
+| Gain step (dB) | 4.5 to 7.5 | 6.41 to 6.45 | 5.61 to 6.72 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.23 to 6.62 over 30 seeds | 6.23 to 6.62 | tt_27C_1v2 | merged view |
+| Gain step with mismatch, every corner (dB) | 4.5 to 7.5 | 6.23 to 6.62 over 30 seeds | 5.35 to 6.88 | ss_m40C_0v9 sample 5, ff_m40C_1v32 sample 14 | merged view |
+| Noise figure, high range (dB) | at most 5.0 | 2.75 | 4.09 | ss_125C_0v9 | merged view |
+| S11, both ranges (dB) | at most -8 | -14.6 to -14.5 | -14.3 | ff_m40C_1v32 | merged view |
+| Input P1dB, low range (dBm) | at least -22 | -15.5 | -16.8 | ff_125C_0v9 | merged view |
+| Supply power, both ranges (mW) | at most 14 | 11.07 to 11.18 | 11.18 | tt_27C_1v2 | merged view |
+| Supply power with mismatch (mW) | at most 14 | 10.41 to 12.06 over 30 seeds | 12.06 | tt_27C_1v2, sample 4 | merged view |
+| Rollett k, 1 to 20 GHz | above 1 | 78.9 to 224 | 64.5 | ff_m40C_1v32 | merged view |
+| Supply current after start-up (mA) | at least 2 | 9.22 | 5.01 | ss_m40C_0v9 | merged view |
+| Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.54 | 27.54 | tt_27C_1v2 | merged view |
+| Whole-circuit gain in a transient (dB) | at least 10 | 27.54 | 21.79 | ss_m40C_0v9 | merged view |
+| Whole-circuit gain step in a transient, own row (dB) | 4.5 to 7.5 | 6.53 | 5.73 to 6.70 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Whole-circuit change of the high-range gain across two range changes, own row (dB) | at most 0.5 | 0.003 | 0.003 | tt_27C_1v2 | merged view |
+| Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.069 to 0.077 | 0.077 | tt_27C_1v2 | model against merged view |
+| Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.086 to 0.119 | 0.175 | ss_m40C_1v32 | model against merged view |
+| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 to 0.0002 | 0.025 | ss_m40C_0v9 | model against merged view |
+| IIP3, low range, stretch (dBm) | at least -10 | -10.56 (unmet) | -12.70 | ss_m40C_1v32 | model |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.75 | 2.75 | tt_27C_1v2 | merged view |
+| Model gain, high range (dB) | at least 10 | 26.70 | 21.19 | ss_m40C_0v9_pbcs | model |
+| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.09 | ss_125C_0v9 | model |
 
-The stretch row for IIP3 is met only at the three hot corners at 0.9 V. The transistors' own two-tone reads -10.91 dBm at tt_27C_1v2 and -13.03 dBm at ss_m40C_1v32 in the low range. M3 and node x make the third-order products, and three attempts to raise the intercept each cost the binding rows margin (doc/design_notes.rst, Low range IIP3).
+The stretch row for IIP3 is met at four corners: the three hot corners at 0.9 V and ff_m40C_1v32. The transistors' own two-tone reads -10.48 dBm at tt_27C_1v2 and -12.53 dBm at ss_m40C_1v32 in the low range. M3 and node x make the third-order products, and three attempts to raise the intercept each cost the binding rows margin (doc/design_notes.rst, Low range IIP3).
 
-The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Both planted circuit faults and the layout fault are caught: no_mb_gate_bypass fails the gain step, narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints: the third gain range and the second band of the specification's later work are not built yet, and the IIP3 stretch row is unmet.
+The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Every planted fault is caught, each circuit fault on a view remade from its own patched layout: no_mb_gate_bypass fails the gain step at ss_m40C_0v9 (4.47 dB), no_mb_gate_bypass_mismatch fails the step over 30 seeds at every corner (4.34 dB), narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints: the third gain range and the second band of the specification's later work are not built yet, and the IIP3 stretch row is unmet.
 
 ![Drawn haclna_core, 347 by 346 um](doc/layout.png)
 
@@ -63,7 +66,7 @@ The core is 347 by 346 um. The input stage sits on the west edge with M1's sourc
 
 ## Behavioural model
 
-`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, three white noise sources (at the input, in the interstage tank and at the output) and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac and noise sweeps of the extracted core and to a two-tone of each range (5.6 and 5.7 GHz at -40 dBm a tone), and writes the fitted card into its run folder. It prints the transistors' two-tone IIP3 beside the model's, and the greatest difference of the noise figures over the band. It takes 92 to 132 CPU seconds a corner (83 to 119 s of them in ngspice). The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range two-tone on both: it took 37.3 CPU seconds on the extracted transistors and 0.154 s on the model, a ratio of 242.
+`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, three white noise sources (at the input, in the interstage tank and at the output) and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac and noise sweeps of the merged view and to a two-tone of each range (5.6 and 5.7 GHz at -40 dBm a tone), and writes the fitted card into its run folder. It prints the transistors' two-tone IIP3 beside the model's, and the greatest difference of the noise figures over the band. It takes 11 to 16 s of ngspice a corner on the merged view. The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range two-tone on both: on 2026-12-24 it took 3.559 CPU seconds on the merged view's transistors and 0.112 s on the model, a ratio of 31.8.
 
 ## Running it
 
@@ -73,7 +76,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 90 s) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the extracted core, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes, which doc/ci_budget.rst breaks down by bench; `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the extracted core (about 12 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes, which doc/ci_budget.rst breaks down by bench; `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
@@ -87,8 +90,8 @@ and the tests of the measurement code with
 |---|---|
 | spice/ | one hand-written subcircuit a file: coil, lna_input, lna_gain, lna_bias, lna_range, haclna_core, haclna |
 | model/ | the Verilog-A model, haclna.va |
-| benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
-| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py), the Touchstone writer (touchstone.py), the operating-point sweep (opsweep.py, `make op-sweep`) and the bench time report (budget.py) |
+| benches/ | ngspice decks of the rows (ac, noise, stability, p1db, power, startup, function), the high range's compression (p1db_high), the curves and sparams decks of the plots and Touchstone files, and the block benches used for sizing |
+| haclna/ | gm/ID tables (`make gmid`, written to build/gmid), measurement code, post scripts of the benches, the model's fit and bench (haclna/model), the layout script (haclna/layout, one file a block with the shared drawing parts in parts.py and the floorplan in core.py, and pcells.py, `make layout`), the merged extracted view (view.py, `make view`), its plot (layoutplot.py, `make layout-plot`), the rule script (rules.py, `make rules`), the plots (plots.py), the Touchstone writer (touchstone.py), the operating-point sweep (opsweep.py, `make op-sweep`) and the bench time report (budget.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, the crossings record, the CI budget, the curves and the layout plot |
