@@ -14,22 +14,23 @@ signed-off landing. Cases 24 to 28 came from a fourth review, of the
 extracted view that the rows were judged on, the compression and function
 benches, and the CI budget.
 
-Figures in cases 1 to 8, 14 and 15 come from the schematic of the first
-circuit on the plain MOS model, in one ``signoff run signoff/haclna.toml``
-over the four locked corners and the four crossing corners (tt_27C_1v2,
-ss_125C_0v9, ss_m40C_0v9, ff_m40C_1v32, ss_125C_0v9_rbcs, ff_125C_0v9,
-ff_m40C_1v32_rwcs, ss_m40C_1v32). They are kept as the record of that run.
-Figures in cases 9 to 13 come from the extracted core, in the
-``signoff run`` of both configurations that ``.ci/run`` made on 2026-12-24,
-unless a line names a block bench on the schematic. Figures in cases 16 to
-23 come from the extracted core in the ``signoff run
-signoff/haclna.toml`` of 2026-12-24 after the bias rework, or from the run
-that a line names. Every row is now judged on the merged extracted view
-(case 24), and the figures in cases 6, 7, 9, 10, 12, 18, 20, 21 and 24 to
-28 come from the ``signoff run`` of both configurations on that view made
-on 2026-12-24 with Lg 2.4 nH, Ls 0.8 nH and Lout 1.7 nH, over the nine
-corners, unless a line names another run. The other cases keep the figures
-of the runs they name, as the record of those runs.
+Every row is now judged on the merged extracted view (case 24). The figures
+in cases 6, 7, 9, 10, 12, 18, 20, 21 and 24 to 28 come from the ``signoff
+run`` of both configurations on that view, made on 2026-12-24 with Lg
+2.4 nH, Ls 0.8 nH and Lout 1.7 nH over the nine corners of the
+configuration, unless a line names another run; case 16 names the CI run
+that doc/ci_budget.rst records. The other cases keep the figures of the
+runs they were first covered by, as the record of those runs: cases 1 to 5,
+8, 14 and 15 the schematic of the first circuit on the plain MOS model, in
+one ``signoff run signoff/haclna.toml`` over the four locked corners and
+the four crossing corners of that time (tt_27C_1v2, ss_125C_0v9,
+ss_m40C_0v9, ff_m40C_1v32, ss_125C_0v9_rbcs, ff_125C_0v9,
+ff_m40C_1v32_rwcs, ss_m40C_1v32); cases 11 and 13 the finger-by-finger
+extracted core in the ``signoff run`` of both configurations that
+``.ci/run`` made on 2026-12-24, unless a line names a block bench on the
+schematic; and cases 17, 19, 22 and 23 the finger-by-finger extracted core
+in the ``signoff run signoff/haclna.toml`` of 2026-12-24 after the bias
+rework, or the run that a line names.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +206,12 @@ of the runs they name, as the record of those runs.
      - CI is planned as a table in doc/ci_budget.rst. Mismatch runs the ac
        steps and the power bench at tt_27C_1v2 only, and each transient was
        shortened against a slow reference run.
-     - ``.ci/run`` prints each bench's seconds. On a clean clone on 8 cores
-       it took 82.4 CPU-minutes and 13 min 11 s with two ranges; the p1db
-       bench alone takes 26 of those minutes, so the third range waits for a
-       cheaper compression transient (doc/ci_budget.rst).
+     - ``.ci/run`` prints each bench's seconds. Its run on a clean clone of
+       commit e504bf3 with an empty HOME, on 8 cores, took 29.1 CPU-minutes
+       and 7 min 5 s with two ranges on the merged view (case 24), against
+       90.2 CPU-minutes and 14 min 33 s on the finger-by-finger core. The
+       third range and the second band are estimated to bring it to about
+       60 CPU-minutes (doc/ci_budget.rst).
    * - 17
      - Band B through a shared output tank loads d3 to 20 to 99 Ohm or pulls
        band A to 4.1 GHz.
