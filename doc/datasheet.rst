@@ -146,9 +146,10 @@ from the ``signoff run signoff/haclna.toml`` made on 2026-12-24 on the merged
 extracted view: the netlist that Magic extracts (capacitance only) from
 haclna_core, with parallel DC fingers merged and the RF fingers regrouped by
 drawn cell so that each cell keeps the kit's gate resistance, and with the
-coils as lumped models. The CI run that doc/ci_budget.rst records, on a
-clean clone of the same tree, gave the same table to the last digit. A row
-marked model comes from the behavioural model fitted to that view. The worst figure is taken over the four corners of the
+coils as lumped models. The CI run that doc/ci_budget.rst records, on a clean
+clone of a later commit with the same circuit and layout, gave the same table
+to the last digit. A row marked model comes from the behavioural model fitted
+to that view. The worst figure is taken over the four corners of the
 specification and five crossing corners: ss_125C_0v9_rbcs, ff_125C_0v9,
 ff_m40C_1v32_rwcs, ss_m40C_1v32 and ss_m40C_0v9_pbcs. Every binding row is
 met. The row of the analog configuration, the gain of the drawn core alone
