@@ -37,7 +37,7 @@ CORE_SCHEMATIC = spice/haclna_core.spice spice/lna_input.spice spice/lna_gain.sp
 # Clear the view variable so that signoff writes Magic's own netlist, not the view.
 view: build/view/haclna_core.spice
 
-build/view/haclna_core.spice: build/gds/haclna_core.gds haclna/view.py $(CORE_SCHEMATIC)
+build/view/haclna_core.spice: build/gds/haclna_core.gds haclna/view.py haclna/layout/parts.py $(CORE_SCHEMATIC)
 	signoff extract -D view= --out build/signoff/extract --to build/extracted signoff/haclna.toml haclna_core
 	$(PYTHON) -m haclna.view build/extracted/haclna_core.spice --schematic $(CORE_SCHEMATIC) --top haclna_core --out $@
 

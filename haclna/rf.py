@@ -101,6 +101,19 @@ def tone_amplitude(time, value, frequency, start, stop):
     return float(2.0 * abs(phasor) / count)
 
 
+def tone_gain(time, source, output, frequency, start, stop):
+    """Source amplitude and gain in dB of one tone over a window.
+
+    source is the open-circuit voltage of a matched source, so the gain is
+    the output over half of it, as the benches define gain.
+    """
+    drive = tone_amplitude(time, source, frequency, start, stop)
+    response = tone_amplitude(time, output, frequency, start, stop)
+    if not (drive > 0 and response > 0):
+        raise ValueError(f"no tone in the window {start:.4g}..{stop:.4g} s")
+    return drive, 20 * math.log10(response / (drive / 2))
+
+
 def p1db_dbm(pin_dbm, gain_db, small_signal_points=3, reference_db=None):
     """Input 1 dB compression point from a stepped input power.
 

@@ -1,67 +1,32 @@
 """Merged view of the extracted core."""
 
 import argparse
-import ast
-import operator
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+from haclna.layout.parts import flatten, read_subckts
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-OPERATORS = {
-    ast.Add: operator.add,
-    ast.Sub: operator.sub,
-    ast.Mult: operator.mul,
-    ast.Div: operator.truediv,
-    ast.USub: operator.neg,
-    ast.UAdd: operator.pos,
-}
 
 
 class ViewError(ValueError):
     """Raised when a netlist cannot be read or merged."""
 
 
-def number(text, params=None, where=""):
-    """Value of a SPICE number (with its scale suffix) or of a {expression} of .params."""
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        return expression(text[1:-1], params or {}, where)
-    match = NUMBER.match(text)
+def number(text, where=""):
+    """Value of a SPICE number with its scale suffix."""
+    match = NUMBER.match(text.strip())
     if not match:
         raise ViewError(f"{where}: {text!r} is not a number")
     value = float(match.group(1))
     if match.group(2):
         value *= SUFFIXES[match.group(2).lower()]
     return value
-
-
-def expression(text, params, where):
-    """Evaluate + - * / over numbers and .params."""
-    spice = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])\b",
-                   lambda match: repr(number(match.group(0))), text, flags=re.IGNORECASE)
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id.lower() in params:
-            return params[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.operand))
-        raise ViewError(f"{where}: cannot evaluate {text!r}")
-
-    try:
-        return walk(ast.parse(spice, mode="eval"))
-    except SyntaxError:
-        raise ViewError(f"{where}: cannot evaluate {text!r}") from None
 
 
 def statements(text, source):
@@ -98,67 +63,21 @@ def split_params(fields, where):
 
 # schematic
 
-def read_schematic(paths):
-    """Subcircuits of the schematic files: name -> (ports, .params, instances)."""
-    cells = {}
-    for path in paths:
-        path = Path(path)
-        current = None
-        for line_number, fields in statements(path.read_text(), path):
-            where = f"{path}:{line_number}"
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                positional, defaults = split_params(fields[2:], where)
-                current = {"ports": [port.lower() for port in positional], "params": dict(defaults), "instances": []}
-                cells[fields[1].lower()] = current
-            elif keyword == ".ends":
-                current = None
-            elif keyword == ".param":
-                if current is None:
-                    raise ViewError(f"{where}: .param outside a subcircuit")
-                current["params"].update(split_params(fields[1:], where)[1])
-            elif keyword.startswith("x"):
-                if current is None:
-                    raise ViewError(f"{where}: instance outside a subcircuit")
-                positional, params = split_params(fields[1:], where)
-                if len(positional) < 2:
-                    raise ViewError(f"{where}: instance without nets")
-                current["instances"].append({
-                    "name": fields[0].lower(),
-                    "nets": [net.lower() for net in positional[:-1]],
-                    "cell": positional[-1].lower(),
-                    "params": params,
-                    "where": where,
-                })
-    return cells
+def schematic_leaves(paths, top):
+    """MOS devices of the schematic, read by the layout's SPICE reader, with the extraction's net names.
 
-
-def flatten(cells, top):
-    """Leaf MOS instances of top with the extraction's flat net names (x1/n becomes x1_n)."""
-    if top not in cells:
-        raise ViewError(f"no subcircuit {top} in the schematic")
+    The reader names a block's inner net x1/n, and Magic names it x1_n.
+    """
+    try:
+        devices = flatten(read_subckts(paths), top)
+    except (KeyError, ValueError) as error:
+        raise ViewError(f"schematic: {error}") from None
     leaves = []
-
-    def visit(cell, prefix, nets, overrides):
-        scope = dict(overrides)
-        for name, value in cells[cell]["params"].items():
-            if name not in scope:
-                scope[name] = number(value, scope, f"{cell}: .param {name}")
-        for instance in cells[cell]["instances"]:
-            mapped = [nets.get(net, prefix + net) for net in instance["nets"]]
-            if instance["cell"] in cells:
-                child = cells[instance["cell"]]
-                if len(child["ports"]) != len(mapped):
-                    raise ViewError(f"{instance['where']}: {len(mapped)} nets for {len(child['ports'])} ports")
-                given = {name: number(value, scope, instance["where"]) for name, value in instance["params"].items()}
-                visit(instance["cell"], prefix + instance["name"] + "_", dict(zip(child["ports"], mapped)), given)
-            elif instance["cell"] in MOS_MODELS:
-                params = {name: number(value, scope, instance["where"]) for name, value in instance["params"].items()
-                          if name in ("w", "l", "ng")}
-                leaves.append({"name": prefix + instance["name"], "nets": mapped, "model": instance["cell"],
-                               "w": params["w"], "l": params["l"], "ng": round(params.get("ng", 1))})
-
-    visit(top, "", {port: port for port in cells[top]["ports"]}, {})
+    for device in devices:
+        if device.model not in MOS_MODELS:
+            continue
+        leaves.append({"nets": [net.lower().replace("/", "_") for net in device.nets], "model": device.model,
+                       "w": device.params["w"], "l": device.params["l"], "ng": round(device.params.get("ng", 1))})
     return leaves
 
 
@@ -327,7 +246,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        leaves = flatten(read_schematic(args.schematic), args.top.lower())
+        leaves = schematic_leaves(args.schematic, args.top)
         text, fingers, dc, rf = view(args.extracted, leaves, args.extracted)
     except (ViewError, OSError) as error:
         print(f"view: {error}", file=sys.stderr)

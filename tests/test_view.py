@@ -11,7 +11,7 @@ EXTRACTED = CASES / "view_extracted.spice"
 
 def merged(extracted=EXTRACTED, schematic=SCHEMATIC):
     """Devices of the merged view by name, and the whole text."""
-    leaves = view.flatten(view.read_schematic([schematic]), "top")
+    leaves = view.schematic_leaves([schematic], "top")
     text, fingers, dc, rf = view.view(extracted, leaves, "case")
     devices = {}
     for line in text.splitlines():
@@ -20,6 +20,12 @@ def merged(extracted=EXTRACTED, schematic=SCHEMATIC):
             params = dict(field.split("=") for field in fields[6:])
             devices[fields[0]] = (fields[1:5], {key: view.number(value) for key, value in params.items()})
     return devices, text, (fingers, dc, rf)
+
+
+def assert_sizes(params, **expected):
+    """Each named parameter of a merged device against its expected value."""
+    for key, value in expected.items():
+        assert params[key] == pytest.approx(value), key
 
 
 def edited(tmp_path, old, new):
@@ -42,32 +48,18 @@ def test_rf_fingers_regrouped_by_cell():
     # X0 and X1 make the first cell, in X0's orientation
     nets, params = devices["X0"]
     assert nets == ["out", "in", "xamp_tail", "vss"]
-    assert params["ng"] == 2
-    assert params["w"] == pytest.approx(10e-6)
-    assert params["ad"] == pytest.approx(5e-12)
-    assert params["as"] == pytest.approx(5e-12)
-    assert params["pd"] == pytest.approx(18e-6)
-    assert params["ps"] == pytest.approx(18e-6)
-    assert params["rfmode"] == 1
+    assert_sizes(params, ng=2, w=10e-6, ad=5e-12, pd=18e-6, ps=18e-6, rfmode=1, **{"as": 5e-12})
 
     # X2 and X3 make the second
     nets, params = devices["X2"]
-    assert params["ad"] == pytest.approx(13e-12)
-    assert params["as"] == pytest.approx(13e-12)
-    assert params["pd"] == pytest.approx(34e-6)
-    assert params["ps"] == pytest.approx(34e-6)
+    assert_sizes(params, ad=13e-12, pd=34e-6, ps=34e-6, **{"as": 13e-12})
 
 
 def test_dc_fingers_merged_in_first_orientation():
     devices, _, _ = merged()
     nets, params = devices["X4"]
     assert nets == ["bias", "bias", "vdd", "vdd"]
-    assert params["ng"] == 3
-    assert params["w"] == pytest.approx(6e-6)
-    assert params["ad"] == pytest.approx(5e-12)
-    assert params["as"] == pytest.approx(4e-12)
-    assert params["pd"] == pytest.approx(14e-6)
-    assert params["ps"] == pytest.approx(13e-6)
+    assert_sizes(params, ng=3, w=6e-6, ad=5e-12, pd=14e-6, ps=13e-6, **{"as": 4e-12})
     assert "rfmode" not in params
 
 
@@ -108,6 +100,11 @@ def test_rf_fingers_with_no_schematic_cell_fail(tmp_path):
     path.write_text(path.read_text().replace("xamp_tail in out", "xamp_tail vdd out"))
     with pytest.raises(view.ViewError, match="no schematic device"):
         merged(path)
+
+
+def test_schematic_without_the_top_cell_fails():
+    with pytest.raises(view.ViewError, match="schematic"):
+        view.schematic_leaves([SCHEMATIC], "nocell")
 
 
 def test_main_fails_on_a_missing_netlist(tmp_path):

@@ -21,8 +21,10 @@ def build(out, pcells):
     try:
         core = Core(devices, kit, top)
         core.draw()
-    finally:
-        kit.close()
+    except BaseException:
+        kit.stop()
+        raise
+    kit.close()
     library.add(*top.dependencies(True))
     (x0, y0), (x1, y1) = top.bounding_box()
     out.parent.mkdir(parents=True, exist_ok=True)

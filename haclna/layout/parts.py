@@ -229,6 +229,13 @@ class Kit:
         if code != 0:
             raise RuntimeError(f"KLayout PCell process exited with {code}")
 
+    def stop(self):
+        """End the KLayout process after a failure, keeping that failure's message."""
+        if self.process is not None:
+            self.process.kill()
+            self.process.wait()
+            self.process = None
+
     def cell(self, name, params):
         key = name + "".join(f"_{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
         if key in self.cells:

@@ -50,10 +50,8 @@ def burst_gains(table, bursts=BURSTS, frequency=FREQUENCY):
     """Gain of each burst in dB, output over half the source voltage, read over its last 1.5 ns."""
     gains = {}
     for name, (start, stop) in bursts.items():
-        first = stop - READ_SECONDS
-        source = rf.tone_amplitude(table["time"], table["v(src)"], frequency, first, stop)
-        output = rf.tone_amplitude(table["time"], table["v(rfout)"], frequency, first, stop)
-        gains[name] = 20 * np.log10(output / (source / 2))
+        _, gains[name] = rf.tone_gain(table["time"], table["v(src)"], table["v(rfout)"], frequency,
+                                      stop - READ_SECONDS, stop)
     return gains
 
 

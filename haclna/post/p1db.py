@@ -49,11 +49,8 @@ def read_ac_gain(path):
 def read_window(table, stop):
     """Source power in dBm and gain in dB over the READ_PERIODS periods before stop."""
     start = stop - READ_PERIODS / FREQUENCY
-    source = rf.tone_amplitude(table["time"], table["v(src)"], FREQUENCY, start, stop)
-    output = rf.tone_amplitude(table["time"], table["v(rfout)"], FREQUENCY, start, stop)
-    if not (source > 0 and output > 0):
-        raise SimulatorOutputError(f"no tone in the window that ends at {stop:.4g} s")
-    return 10 * math.log10(source**2 / (8 * SOURCE_OHM) / 1e-3), 20 * math.log10(output / (source / 2))
+    source, gain = rf.tone_gain(table["time"], table["v(src)"], table["v(rfout)"], FREQUENCY, start, stop)
+    return 10 * math.log10(source**2 / (8 * SOURCE_OHM) / 1e-3), gain
 
 
 def read_steps(path, label="low"):
