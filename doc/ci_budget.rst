@@ -16,8 +16,11 @@ The run
 -------
 
 The figures come from one run of ``.ci/run`` on a clean clone of main at
-commit e504bf3, with an empty HOME, on 8 cores, made on 2026-12-24 under
-``/usr/bin/time -v``. Every row runs on the merged extracted view.
+commit 4b963d8, with an empty HOME, on 8 cores, made on 2026-12-25 under
+``/usr/bin/time -v``. Every row runs on the merged extracted view. An
+earlier run of the same circuit and benches, at commit e504bf3, took
+7 min 5 s and 29.1 CPU-minutes on the same machine and gave the same table
+of rows, so the time of one run varies by about a fifth.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +29,22 @@ commit e504bf3, with an empty HOME, on 8 cores, made on 2026-12-24 under
      - Figure
      - Budget
    * - Wall time, whole run
-     - 7 min 5 s (425 s)
+     - 6 min 18 s (378 s)
      - under 8 minutes on 8 cores
    * - CPU time, whole run (user and system)
-     - 29.1 minutes (1,636 s user, 110 s system)
+     - 24.6 minutes (1,386 s user, 90 s system)
      - under 30 minutes
    * - ``signoff run signoff/haclna.toml``
-     - 335 s of wall time, SIGNOFF PASS
+     - 292 s of wall time, SIGNOFF PASS
      -
    * - ``signoff run signoff/haclna_core.toml``
-     - 26 s of wall time, SIGNOFF PASS
+     - 31 s of wall time, SIGNOFF PASS
      -
    * - Packages, ``make all``, tests and rule script
-     - 64 s of wall time (the rest of the 425 s)
+     - 55 s of wall time (the rest of the 378 s)
      -
    * - Largest resident memory of one process
-     - 470 MB
+     - 466 MB
      -
 
 Both configurations ended SIGNOFF PASS, and CI printed the open items of
@@ -55,10 +58,10 @@ Benches
 Each figure is the wall time of the run's own folder, as ``python3 -m
 haclna.budget`` printed it in that run. A folder's wall time equals its CPU
 time while no more runs than cores are started, which holds for every row
-bench. The runs shared the 8 cores with each other, so they read up to about
-twice the seconds of the same run alone (the p1db bench takes 15 to 18 s at
-tt_27C_1v2 alone and 27.3 s a run here, the function bench 9 to 18 s alone and
-32.7 s here). A fault's folder holds its rebuild of the merged view from its
+bench. The runs shared the 8 cores with each other, so they read more
+seconds than the same run alone (the p1db bench takes 15 to 18 s at
+tt_27C_1v2 alone and 26.1 s a run here, the function bench 9 to 18 s alone
+and 23.6 s here). A fault's folder holds its rebuild of the merged view from its
 own patched layout and its rows, which run side by side, so its CPU time is
 larger than its wall time.
 
@@ -77,81 +80,81 @@ larger than its wall time.
      - 9
      - 30 at each of the 9 corners
      - 279
-     - 1.2
-     - 340
+     - 1.0
+     - 266
    * - noise
      - high
      - 9
      -
      - 9
-     - 1.6
+     - 1.5
      - 14
    * - stability
      - high, low
      - 9
      -
      - 9
-     - 2.8
-     - 25
+     - 2.3
+     - 21
    * - p1db
      - low
      - 9
      -
      - 9
-     - 27.3
-     - 246
+     - 26.1
+     - 235
    * - power
      - high, low
      - tt_27C_1v2
      - 30
      - 31
-     - 1.6
-     - 48
+     - 1.1
+     - 34
    * - startup
      - high
      - 9
      -
      - 9
-     - 2.4
-     - 22
+     - 1.9
+     - 17
    * - function
      - high, low, high
      - 9
      -
      - 9
-     - 32.7
-     - 294
+     - 23.6
+     - 212
    * - model
      - high, low (ac, noise and a two-tone of each)
      - 9
      -
      - 9
-     - 16.5
-     - 148
+     - 12.1
+     - 109
    * - faults no_mb_gate_bypass (ac), no_mb_gate_bypass_mismatch (ac, 30
        seeds) and narrow_core_resistor (model)
      - as their rows
      - 9, 9 and 2
      - 30 at each corner for the second
      - 3
-     - 66.0
-     - 198 (wall)
+     - 63.1
+     - 189 (wall)
    * - signoff/haclna_core.toml: ac and the open_via fault
      - high
      - 4
      -
      - 5
-     - 2.8
-     - 14
+     - 3.0
+     - 15
    * - Total of the bench folders
      -
      -
      -
      - 372
      -
-     - 1,350 (22.5 minutes)
+     - 1,111 (18.5 minutes)
 
-The rest of the 29.1 CPU-minutes is the CPU of the faults' rows beyond their
+The rest of the 24.6 CPU-minutes is the CPU of the faults' rows beyond their
 folders' wall time (the 288 ac runs and 2 model runs of the faults ran side
 by side), signoff's own work, the extractions, DRC and LVS, ``make all``
 (1.5 CPU-minutes on a clean tree) and the tests.
@@ -161,7 +164,7 @@ What changed the cost
 
 The CI run before these changes, on the finger-by-finger extraction, took
 14 min 33 s of wall time and 90.2 CPU-minutes on 8 cores. Three changes
-brought it to 29.1 (doc/design_notes.rst, Merged extracted view):
+brought it to 24.6 (doc/design_notes.rst, Merged extracted view):
 
 - The merged view puts 20 DC and 44 RF devices in place of 1,112 fingers.
   In one run of both views at tt_27C_1v2 and ss_125C_0v9 on a loaded
@@ -190,7 +193,7 @@ power and function benches, a third two-tone to the model bench, its own
 compression bench at the corners of its row and its fault: about 10
 CPU-minutes. The second band adds a second signal path whose benches run
 alongside band A's, about the cost of today's row benches again: about 20
-CPU-minutes. With both, CI would take about 60 CPU-minutes, which leaves
-about 40 under the 100 of the plan, and on 2 cores about 30 minutes of wall
-time against CI's 120. Each addition is timed again by the CI run that
+CPU-minutes. With both, CI would take about 55 to 60 CPU-minutes, which
+leaves about 40 under the 100 of the plan, and on 2 cores about 30 minutes
+of wall time against CI's 120. Each addition is timed again by the CI run that
 lands it, and this table is brought to that run.

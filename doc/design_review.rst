@@ -207,11 +207,12 @@ rework, or the run that a line names.
        steps and the power bench at tt_27C_1v2 only, and each transient was
        shortened against a slow reference run.
      - ``.ci/run`` prints each bench's seconds. Its run on a clean clone of
-       commit e504bf3 with an empty HOME, on 8 cores, took 29.1 CPU-minutes
-       and 7 min 5 s with two ranges on the merged view (case 24), against
-       90.2 CPU-minutes and 14 min 33 s on the finger-by-finger core. The
-       third range and the second band are estimated to bring it to about
-       60 CPU-minutes (doc/ci_budget.rst).
+       commit 4b963d8 with an empty HOME, on 8 cores, took 24.6
+       CPU-minutes and 6 min 18 s with two ranges on the merged view (case
+       24), against 90.2 CPU-minutes and 14 min 33 s on the
+       finger-by-finger core; an earlier run of the same circuit took 29.1
+       CPU-minutes. The third range and the second band are estimated to
+       bring it to 55 to 60 CPU-minutes (doc/ci_budget.rst).
    * - 17
      - Band B through a shared output tank loads d3 to 20 to 99 Ohm or pulls
        band A to 4.1 GHz.
