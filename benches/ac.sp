@@ -1,4 +1,4 @@
-haclna small-signal gain, step and input match
+haclna small-signal gain, steps and input match
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
 
@@ -7,11 +7,13 @@ Vsup sup 0 {vdd}
 Rrail sup vdd 1
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 dc 0
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 .control
 set num_threads=1
@@ -47,5 +49,22 @@ echo "gain_low_db = $&gain_low_db"
 echo "s11_db = $&s11_low"
 echo "step_db = $&step_least"
 echo "step_db = $&step_greatest"
+let gain_low = gain
+
+* lowest range, with low_range released, since lowest_range alone selects it
+alter vrange dc = 0
+alter vlowest dc = $vhigh
+ac lin 21 5.6e9 5.8e9
+let gain = db(v(rfout)/0.5)
+let s11 = db(2*v(rfin) - 1)
+let step2 = ac2.gain_low - gain
+meas ac gain_lowest_db min gain
+meas ac s11_lowest max s11
+meas ac step2_least min step2
+meas ac step2_greatest max step2
+echo "gain_lowest_db = $&gain_lowest_db"
+echo "s11_db = $&s11_lowest"
+echo "step2_db = $&step2_least"
+echo "step2_db = $&step2_greatest"
 .endc
 .end

@@ -8,11 +8,13 @@ Vsup sup 0 pwl(0 0 1u {vdd})
 Rrail sup vdd 1
 Bs src 0 V = tone*sin(2*pi*f0*time)*((time > 3.097u && time < 3.1u) || (time > 3.197u && time < 3.2u) || (time > 3.307u && time < 3.31u) ? 1 : 0)
 Rs src rfin 50
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 pulse(0 {vdd} 3.1u 100p 100p 100n 1)
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 * time grid of the bursts
 * Each burst has a pulse train of its own, connected to nothing else, whose corners are

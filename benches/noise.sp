@@ -7,11 +7,13 @@ Vsup sup 0 {vdd}
 Rrail sup vdd 1
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 dc 0
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 .control
 set num_threads=1

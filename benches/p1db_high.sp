@@ -11,11 +11,13 @@ Rrail sup vdd 1
 Bs tone 0 V = sqrt(400*pow(10, ((time < settle ? small_dbm : start_dbm + step_db*floor((time - settle)/dwell)) - 30)/10)) * sin(2*pi*f0*time)
 Vac src tone dc 0 ac 1
 Rs src rfin 50
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 dc 0
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Keep trtol at its default: at 20, 40 or 200 the compressed steps of the cold corners stopped

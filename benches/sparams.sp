@@ -7,9 +7,11 @@ Vsup sup 0 {vdd}
 Rrail sup vdd 1
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Vrange range 0 dc 0
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 .control
 set num_threads=1

@@ -6,11 +6,13 @@ haclna bias start-up from a slow supply ramp
 Vsup sup 0 pwl(0 0 10u {vdd})
 Rrail sup vdd 1
 Rs rfin 0 50
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 dc 0
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Hold reltol at 1e-3, because at 1e-4 the RF model's charge nodes stall the cold start-up in sub-ps steps.

@@ -8,11 +8,13 @@ Vsup sup 0 {vdd}
 Rrail sup vdd 1
 Bs src 0 V = sqrt(400*pow(10, (dbm - 30)/10)) * (sin(2*pi*f1*time) + sin(2*pi*f2*time))
 Rs src rfin 50
-Xdut rfin rfout low_range vdd 0 haclna
+Xdut rfin rfout low_range lowest_range vdd 0 haclna
 Cmix rfout 0 200f
 Rmix rfout 0 1k
 Vrange range 0 dc {vdd}
 Rrange range low_range 1k
+Vlowest lowest 0 dc 0
+Rlowest lowest lowest_range 1k
 
 * same solver settings as the model bench's two-tone
 .options klu chgtol=1e-11
