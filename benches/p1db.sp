@@ -1,14 +1,16 @@
-haclna input 1 dB compression, low range
+haclna input 1 dB compression, low and lowest range
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
 .param f0=5.7e9 small_dbm=-40 start_dbm=-26 step_db=2 settle={24/f0} dwell={10/f0}
 
 * supply, stepped tone, mixer load and range control
 * The tone holds small_dbm until the tanks have settled, then rises from start_dbm by step_db
-* every dwell. Vac carries only the .ac's 1 V, so v(src) is the open-circuit source in both runs.
+* every dwell, both raised by v(offset) in dB. Vac carries only the .ac's 1 V, so v(src) is the
+* open-circuit source in every run.
+Voffset offset 0 dc 0
 Vsup sup 0 {vdd}
 Rrail sup vdd 1
-Bs tone 0 V = sqrt(400*pow(10, ((time < settle ? small_dbm : start_dbm + step_db*floor((time - settle)/dwell)) - 30)/10)) * sin(2*pi*f0*time)
+Bs tone 0 V = sqrt(400*pow(10, ((time < settle ? small_dbm : start_dbm + step_db*floor((time - settle)/dwell)) + v(offset) - 30)/10)) * sin(2*pi*f0*time)
 Vac src tone dc 0 ac 1
 Rs src rfin 50
 Xdut rfin rfout low_range lowest_range vdd 0 haclna
@@ -29,6 +31,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* supply level for the range pins
+op
+let vhigh = v(range)
+set vhigh = $&vhigh
+
 * reference gain at the tone's frequency
 ac lin 1 5.7e9 5.7e9
 let h_re = real(v(rfout)/v(src))
@@ -39,5 +46,16 @@ wrdata ac.txt h_re h_im
 save v(src) v(rfout)
 tran 4.386p 21.76n 0 4.386p
 wrdata tone.txt v(src) v(rfout)
+
+* lowest range, 4 dB higher, with low_range released
+alter vrange dc = 0
+alter vlowest dc = $vhigh
+alter voffset dc = 4
+ac lin 1 5.7e9 5.7e9
+let h_re = real(v(rfout)/v(src))
+let h_im = imag(v(rfout)/v(src))
+wrdata ac_lowest.txt h_re h_im
+tran 4.386p 21.76n 0 4.386p
+wrdata tone_lowest.txt v(src) v(rfout)
 .endc
 .end

@@ -1,4 +1,4 @@
-haclna Rollett stability factor, both ranges
+haclna Rollett stability factor, every range
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
 
@@ -31,5 +31,11 @@ wrdata sparam_high.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_
 alter vrange dc = $vhigh
 sp lin 191 1e9 20e9
 wrdata sparam_low.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_1) imag(S_2_1) real(S_2_2) imag(S_2_2)
+
+* lowest range
+alter vrange dc = 0
+alter vlowest dc = $vhigh
+sp lin 191 1e9 20e9
+wrdata sparam_lowest.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_1) imag(S_2_1) real(S_2_2) imag(S_2_2)
 .endc
 .end

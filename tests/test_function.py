@@ -14,12 +14,12 @@ from haclna.post import function
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = function.FREQUENCY
 PERIOD = 1 / FREQUENCY
-STOP = 3.311e-6
+STOP = 3.411e-6
 SOURCE = 6.325e-3
 
-# gains of the three bursts in dB, and their phases in rad
-GAINS = {"gain_first_high_db": 21.8, "gain_low_db": 16.1, "gain_high_db": 21.5}
-PHASES = {"gain_first_high_db": 0.4, "gain_low_db": -1.1, "gain_high_db": 2.0}
+# gains of the four bursts in dB, and their phases in rad
+GAINS = {"gain_first_high_db": 21.8, "gain_low_db": 16.1, "gain_lowest_db": 9.7, "gain_high_db": 21.5}
+PHASES = {"gain_first_high_db": 0.4, "gain_low_db": -1.1, "gain_lowest_db": 2.9, "gain_high_db": 2.0}
 
 
 def burst_time(seed, longest=PERIOD / 32, coarse=5e-9):
@@ -70,6 +70,7 @@ def test_burst_gains_read_the_known_tones():
 def test_step_and_high_change_follow_the_gains():
     figures = function.range_figures(GAINS)
     assert figures["step_db"] == pytest.approx(5.7, abs=1e-12)
+    assert figures["step2_db"] == pytest.approx(6.4, abs=1e-12)
     assert figures["high_change_db"] == pytest.approx(0.3, abs=1e-12)
 
     # Take the size of the change in either direction
@@ -90,7 +91,7 @@ def test_longest_step_sees_only_its_burst():
 
 def test_fine_bursts_pass_the_step_check(capsys):
     function.check_steps(burst_time(seed=2))
-    assert capsys.readouterr().out.count("longest step") == 3
+    assert capsys.readouterr().out.count("longest step") == 4
 
 
 def test_a_step_over_a_thirtieth_of_a_period_fails():
@@ -116,7 +117,7 @@ def test_a_step_of_exactly_a_thirtieth_passes():
 def test_transient_short_of_a_burst_fails():
     time = burst_time(seed=4)
     with pytest.raises(ValueError, match="do not cover"):
-        function.check_steps(time[time < 3.309e-6])
+        function.check_steps(time[time < 3.409e-6])
 
 
 def test_post_script_prints_the_figures(tmp_path):
@@ -125,6 +126,7 @@ def test_post_script_prints_the_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(printed["gain_low_db"]) == pytest.approx(16.1, abs=1e-3)
     assert float(printed["step_db"]) == pytest.approx(5.7, abs=2e-3)
+    assert float(printed["step2_db"]) == pytest.approx(6.4, abs=2e-3)
     assert float(printed["high_change_db"]) == pytest.approx(0.3, abs=2e-3)
 
 

@@ -22,10 +22,14 @@ Cm2 d2 0 155f
 Xl2 d2 vdd1 coil l={l2} q=10
 
 * block under test
-Xdut d2 d3 rfout mb_gate vb3 vdd2 0 lna_gain
+Xdut d2 d3 rfout mb1_gate mb2_gate vb3 vdd2 0 lna_gain
 Xlout d3 vdd2 coil l={lout} q=10
 Iprobe 0 d3 dc 0 ac 0
-Xrange low_range mb_gate vdd2 0 lna_range
+Xrange low_range lowest_range mb1_gate mb2_gate vdd2 0 lna_range
+
+* d3 to vdd2 through a sense source, 1 aF until the share of Ma's current is read
+Vsense d3 sense dc 0
+Cshort sense vdd2 1a
 
 * mixer load
 Rmix rfout 0 1k
@@ -34,12 +38,14 @@ Cmix rfout 0 200f
 * range control through 1 kOhm
 Vlevel level 0 0
 Rrange level low_range 1k
+Vlowest lowest 0 0
+Rlowest lowest lowest_range 1k
 
 .control
 set num_threads=1
 
 * keep only the nodes that the figures read
-save rfout d2 d3 xdut.gate xdut.x vdd2 vb3 vb3_bias
+save rfout d2 d3 xdut.gate xdut.x vdd2 vb3 vb3_bias vsense#branch
 
 * set the gm of M3 at 3.0 mA, tt_27C_1v2
 let gmtarget = 0.038296
@@ -99,6 +105,8 @@ let margin = vx - vdsat3
 echo "vb3 = $&vbias"
 echo "i_m3_ma = $&i_m3"
 echo "gm_m3_ms = $&gm_m3"
+let gm3_siemens = gm_m3/1000
+set gm3 = $&gm3_siemens
 echo "vx = $&vx"
 echo "vdsat_m3 = $&vdsat3"
 echo "vov_m3 = $&vov3"
@@ -171,5 +179,35 @@ let stmax = vecmax(step)
 echo "gain_low_db = $&glmin"
 echo "step_db_min = $&stmin"
 echo "step_db_max = $&stmax"
+set plotlow = $curplot
+
+* sweep the band, lowest range, with low_range released
+alter vlevel dc = 0
+alter vlowest dc = $vlevel
+ac lin 21 5.6g 5.8g
+let gainw = vdb(rfout)
+let step2 = {$plotlow}.gainl - gainw
+let gwmin = vecmin(gainw)
+let st2min = vecmin(step2)
+let st2max = vecmax(step2)
+echo "gain_lowest_db = $&gwmin"
+echo "step2_db_min = $&st2min"
+echo "step2_db_max = $&st2max"
+
+* share of M3's channel current at 5.7 GHz that reaches Ma, d3 shorted to vdd2
+* With d3 held still, Rl and Cout carry no signal, so the sense source reads Ma's drain current.
+alter cshort = 1u
+alter vlowest dc = 0
+ac lin 1 5.7g 5.7g
+let share = mag(i(vsense))/($gm3*mag(v(xdut.gate)))
+echo "ma_share_high = $&share"
+alter vlevel dc = $vlevel
+ac lin 1 5.7g 5.7g
+let share = mag(i(vsense))/($gm3*mag(v(xdut.gate)))
+echo "ma_share_low = $&share"
+alter vlowest dc = $vlevel
+ac lin 1 5.7g 5.7g
+let share = mag(i(vsense))/($gm3*mag(v(xdut.gate)))
+echo "ma_share_lowest = $&share"
 .endc
 .end

@@ -11,11 +11,12 @@ from haclna.spiceio import read_table
 FREQUENCY = 5.7e9
 STEPS_PER_PERIOD = 30
 
-# bursts of 3 ns in the high range, the low range and the high range again 100 ns after the second toggle
+# bursts of 3 ns in the high, low and lowest range, and in the high range again 107 ns after the last toggle
 BURSTS = {
     "gain_first_high_db": (3.097e-6, 3.10e-6),
     "gain_low_db": (3.197e-6, 3.20e-6),
-    "gain_high_db": (3.307e-6, 3.31e-6),
+    "gain_lowest_db": (3.297e-6, 3.30e-6),
+    "gain_high_db": (3.407e-6, 3.41e-6),
 }
 READ_SECONDS = 1.5e-9
 
@@ -56,9 +57,10 @@ def burst_gains(table, bursts=BURSTS, frequency=FREQUENCY):
 
 
 def range_figures(gains):
-    """Gain step, first high burst less the low one, and the change of the high range across the toggles."""
+    """Both steps between the bursts, and the change of the high range across the toggles."""
     return {
         "step_db": gains["gain_first_high_db"] - gains["gain_low_db"],
+        "step2_db": gains["gain_low_db"] - gains["gain_lowest_db"],
         "high_change_db": abs(gains["gain_first_high_db"] - gains["gain_high_db"]),
     }
 

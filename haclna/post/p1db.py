@@ -20,7 +20,7 @@ DWELL_PERIODS = 10
 READ_PERIODS = 2
 STEPS = 10
 STEP_DB = 2.0
-LEVELS_DBM = {"low": (-40.0, -26.0), "high": (-46.0, -32.0)}
+LEVELS_DBM = {"low": (-40.0, -26.0), "high": (-46.0, -32.0), "lowest": (-36.0, -22.0)}
 
 # The settling level must read the ac gain within this, or the transient is not trusted.
 SETTLED_DB = 0.2
@@ -71,33 +71,45 @@ def read_steps(path, label="low"):
     return gain[0], pin[1:], gain[1:]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--range", choices=sorted(LEVELS_DBM), default="low", help="gain range of the deck")
-    label = parser.parse_args(argv).range
-    folder = run_folder()
+# files of each range's run in one deck
+FILES = {"low": ("ac.txt", "tone.txt"), "high": ("ac.txt", "tone.txt"), "lowest": ("ac_lowest.txt", "tone_lowest.txt")}
+
+
+def compression(folder, label):
+    """Report one range's compression point, or print why it cannot be read and return False."""
+    ac_name, tone_name = FILES[label]
     try:
-        ac_db = read_ac_gain(folder / "ac.txt")
-        small_db, pin, gain = read_steps(folder / "tone.txt", label)
+        ac_db = read_ac_gain(folder / ac_name)
+        small_db, pin, gain = read_steps(folder / tone_name, label)
     except (SimulatorOutputError, ValueError) as error:
         print(f"p1db: {error}", file=sys.stderr, flush=True)
-        return 1
+        return False
     report(f"gain_{label}_ac_db", ac_db)
     report(f"settled_offset_{label}_db", small_db - ac_db)
 
     # refuse a transient that does not reproduce the small-signal gain
     if not abs(small_db - ac_db) <= SETTLED_DB:
-        print(f"p1db: the settling level reads {small_db - ac_db:+.3f} dB from the ac gain, beyond {SETTLED_DB:g} dB",
-              file=sys.stderr, flush=True)
-        return 1
+        print(f"p1db: the {label} range's settling level reads {small_db - ac_db:+.3f} dB from the ac gain, "
+              f"beyond {SETTLED_DB:g} dB", file=sys.stderr, flush=True)
+        return False
     try:
         point = rf.p1db_dbm(pin, gain, reference_db=ac_db)
     except ValueError as error:
-        print(f"p1db: {error}", file=sys.stderr, flush=True)
-        return 1
-    report("p1db_dbm" if label == "low" else "p1db_high_dbm", point)
+        print(f"p1db: {label} range: {error}", file=sys.stderr, flush=True)
+        return False
+    report("p1db_dbm" if label == "low" else f"p1db_{label}_dbm", point)
     report(f"compression_last_{label}_db", ac_db - gain[-1])
-    return 0
+    return True
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", choices=sorted(LEVELS_DBM), nargs="+", default=["low", "lowest"],
+                        help="gain ranges that the deck ran")
+    labels = parser.parse_args(argv).range
+    folder = run_folder()
+    passed = [compression(folder, label) for label in labels]
+    return 0 if all(passed) else 1
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ def read_sparameters(path):
 
 
 def main():
-    for label in ("high", "low"):
+    for label in ("high", "low", "lowest"):
         frequency, matrix = read_sparameters(run_folder() / f"sparam_{label}.txt")
         value, where = worst.least(rf.rollett_k(frequency, matrix), at=frequency)
         report("k_min", value)
