@@ -10,14 +10,11 @@ VDD1_DECAP_WEST = 127.0
 VDD2_DECAP_EAST = 346.5
 VDD2_DECAP_SOUTH = 2.6
 CAP_GAP = 1.8
-NORTH_EDGE = 347.5
 
 # risers and drops between blocks
 VB1_RISER = 60.0
 VB2_RISER = 112.0
 VDD_RISER = 198.0
-D2_DROP = 254.0
-D2_JOG = 279.0
 
 
 class Core:
@@ -33,8 +30,10 @@ class Core:
         self.input = place_block(c, "input", input_stage.draw, 0.0, 0.0, design)
         self.decoupling()
         self.gain = place_block(c, "gain", gain.draw, 0.0, 0.0, design)
-        self.range = place_block(c, "range", range_driver.draw, 0.0, 0.0, design, gain.BYPASS_CORNER[0] - 1.2)
-        gain.bypass(c, design, self.gain, self.range)
+        lane = self.gain["lane"]
+        self.range = place_block(c, "range", range_driver.draw, lane[0], lane[3], design)
+        gain.bypass(c, design, self.gain, ["XCmb1"], "mb1_gate", north=self.range.outline[1])
+        gain.bypass(c, design, self.gain, ["XCmb2a", "XCmb2b"], "mb2_gate")
         self.bias = place_block(c, "bias", bias.draw, 0.0, 0.0, design)
         self.routes()
         self.rails()
@@ -45,7 +44,7 @@ class Core:
         self.canvas.label(metal, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
     def pins(self):
-        """Label the pins that the blocks bring out, and bring low_range out on the north edge."""
+        """Label the pins that the blocks bring out, and bring the range pins out on the north edge."""
         c = self.canvas
         for block, names in ((self.input, ("g1", "s1", "d1", "s2", "d2")), (self.gain, ("d3", "rfout")),
                              (self.bias, ("vdd", "vss"))):
@@ -53,11 +52,21 @@ class Core:
                 port = block.ports[name]
                 self.port(port.layer, name, port.box)
 
-        track = self.range["low_range"]
-        riser = (track[0], track[1], track[0] + 4.0, NORTH_EDGE)
-        c.stack("Metal4", "TopMetal2", track[0], track[1], track[0] + 4.0, track[3])
-        c.box("TopMetal2", *riser)
-        self.port("TopMetal2", "low_range", (riser[0], riser[3] - 3.0, riser[2], riser[3]))
+        north = max(self.input.outline[3], self.range.outline[3]) + 0.5
+        for name in ("low_range", "lowest_range"):
+            landing = self.range[name]
+            riser = (landing[0], landing[1], landing[2], north)
+            c.stack("Metal4", "TopMetal2", *landing)
+            c.box("TopMetal2", *riser)
+            self.port("TopMetal2", name, (riser[0], riser[3] - 3.0, riser[2], riser[3]))
+
+    def jumper(self, column, track):
+        """Join a track of the column to a track of the range decoder on Metal5, across the tracks between."""
+        c = self.canvas
+        bar = (column[0], track[1], track[0] + 1.0, track[3])
+        c.box("Metal5", *bar)
+        c.cuts("Metal4", column[0], bar[1], column[2], bar[3])
+        c.cuts("Metal4", track[0], bar[1], bar[2], bar[3])
 
     def routes(self):
         """Wires between the blocks' ports."""
@@ -66,10 +75,8 @@ class Core:
 
         # Run d2 east from the cascode and down to Cc2
         d2, tab = self.input["d2"], self.gain["d2"]
-        c.box("TopMetal2", d2[0], d2[1], D2_DROP, d2[3])
-        c.box("TopMetal2", tab[0], tab[1], tab[2], D2_JOG + 4.0)
-        c.box("TopMetal2", D2_DROP - 4.0, D2_JOG, tab[2], D2_JOG + 4.0)
-        c.box("TopMetal2", D2_DROP - 4.0, D2_JOG, D2_DROP, d2[3])
+        c.box("TopMetal2", d2[0], d2[1], tab[2], d2[3])
+        c.box("TopMetal2", tab[0], tab[1], tab[2], d2[3])
 
         # Raise vb1 and vb2 on Metal5
         top = self.bias
@@ -86,22 +93,14 @@ class Core:
         c.cuts("Metal4", riser[0], track[1], riser[2], track[3])
         c.box("Metal5", riser[0], end[3] - 2.0, end[2], end[3])
 
-        # Feed the range driver from the pair's vdd2 track
-        vdd2, pair = self.range["vdd2"], self.gain["vdd2"]
-        c.box("Metal4", vdd2[2], vdd2[1], pair[2], vdd2[3])
-        c.box("Metal4", pair[0], pair[3], pair[2], vdd2[3])
+        # Take the decoder's rails and outputs to the column's tracks
+        for net in ("vdd2", "vss", "mb1_gate", "mb2_gate"):
+            self.jumper(self.gain[net], self.range[net])
 
-        # Join vss from the vdd1 decoupling to the pair
-        # This link and the next must not run through Cmb's plates, which a circuit fault removes.
-        vss, pair = self.range["vss"], self.gain["vss"]
+        # Join vss from the vdd1 decoupling to M3's vss track
+        m3_vss = self.gain["m3 vss"]
         west = max(m.metal5[2] for m in self.caps1) - 1.1
-        self.range_vss = c.box("Metal4", west, vss[1], pair[2], vss[3])
-        c.box("Metal4", pair[0], pair[3], pair[2], vss[3])
-
-        # Join mb_gate to the Mb gates under Cmb
-        track, pair = self.range["mb_gate"], self.gain["mb_gate"]
-        c.box("Metal4", track[2], track[1], pair[2], track[3])
-        c.box("Metal4", pair[0], pair[3], pair[2], track[3])
+        self.m3_vss_link = c.box("Metal4", west, m3_vss[3] - 2.0, m3_vss[2], m3_vss[3])
 
     def decaps(self, caps, x, y):
         """Place caps in two columns from (x, y) with their plates joined."""
@@ -161,7 +160,6 @@ class Core:
         log("rails")
         caps1, caps2 = self.caps1, self.caps2
         south_west = min(caps2, key=lambda m: (m.mim[1], m.mim[0]))
-        north_east = max(caps2, key=lambda m: (m.mim[3], m.mim[2]))
         north_west = max(caps2, key=lambda m: (m.mim[3], -m.mim[0]))
 
         # Tie vss to the bottom plates
@@ -169,19 +167,28 @@ class Core:
         c.box("Metal4", vss[2], vss[1], VDD1_DECAP_WEST + 0.5, vss[3])
         c.cuts("Metal4", caps1[0].metal5[0], vss[1], VDD1_DECAP_WEST + 0.5, vss[3])
         east = max(m.metal5[2] for m in caps1)
-        c.cuts("Metal4", self.range_vss[0], self.range_vss[1], east, self.range_vss[3])
+        c.cuts("Metal4", self.m3_vss_link[0], self.m3_vss_link[1], east, self.m3_vss_link[3])
         bias_vss = self.bias["vss track"]
         c.box("Metal4", bias_vss[2], bias_vss[1], south_west.metal5[0] + 1.1, bias_vss[3])
         c.cuts("Metal4", south_west.metal5[0], bias_vss[1], south_west.metal5[0] + 1.1, bias_vss[3])
-        vss = self.gain["vss"]
-        c.cuts("Metal4", vss[0], max(vss[1], north_east.metal5[1]) + 0.5, north_east.metal5[2],
-               min(vss[3], north_east.metal5[3]) - 0.5)
+        m3_vss = self.gain["m3 vss"]
+        under = [m for m in caps2 if m.metal5[0] < m3_vss[0] and m3_vss[2] < m.metal5[2] and m.metal5[3] < m3_vss[1]]
+        if not under:
+            raise ValueError("no vdd2 decoupling MIM lies under M3's vss track")
+        plate = max(under, key=lambda m: m.metal5[3]).metal5
+        c.box("Metal4", m3_vss[0], plate[3] - 3.0, m3_vss[2], m3_vss[1])
+        c.cuts("Metal4", m3_vss[0], plate[3] - 3.0, m3_vss[2], plate[3] - 0.5)
 
-        # Tie vdd2 to the top plates
-        rail = self.gain["vdd2"]
-        stack = (rail[0], rail[1], rail[2], rail[1] + 3.0)
+        # Tie vdd2 to the top plates under the column's south end
+        tie = self.gain["vdd2 tie"]
+        beside = [m for m in caps2 if m.mim[1] + 1.0 < tie[1] and tie[3] < m.mim[3] - 1.0]
+        if not beside:
+            raise ValueError("no vdd2 decoupling MIM lies beside the column's vdd2 tie")
+        cap = max(beside, key=lambda m: m.metal5[2])
+        stack = (cap.metal5[2] + 0.6, tie[1], cap.metal5[2] + 3.6, tie[3])
+        cap.top_tab("east", tie[1], tie[3], stack[2] - cap.metal5[2])
         c.stack("Metal4", "TopMetal1", *stack)
-        north_east.top_tab("north", stack[0], stack[2], stack[3] - north_east.metal5[3])
+        c.box("Metal4", stack[0], tie[1], tie[2], tie[3])
 
         # Raise vdd to the rail resistors
         bias_vdd = self.bias["vdd track"]
