@@ -623,11 +623,13 @@ Layout
 
 .. figure:: layout.png
 
-   haclna_core, 347 by 346 um, drawn by the layout script in haclna/layout.
+   haclna_core, 440 by 346 um, drawn by the layout script in haclna/layout.
 
-The input stage sits on the west edge, the cascode row in the north-west, the
-gain stage on the east edge with Ma and Mb alternating in one column against
-the M3 column, and the bias generator in the south-west. The MIM decoupling
+The input stage sits on the west edge, the cascode row in the north-west and
+the bias generator in the south-west. The gain stage stands on the east edge,
+with Ma, Mb1 and Mb2 interleaved in one column against the M3 cells, and the
+range decoder, the Mb gate bypasses and Cout in a lane east of it. The MIM
+decoupling
 of vdd1 and vdd2 forms the rails. In the run of ``signoff run
 signoff/haclna_core.toml`` named above, the core passes the kit's KLayout DRC
 deck with zero markers and matches its schematic in LVS. The project's rule

@@ -219,6 +219,20 @@ Strap count against capacitance
    coupling is in the kit cell's own interleaved Metal1 and Metal2 strips,
    about 8.7 fF per cell of 6 x 5 um. Two columns are used.
 
+Third range in one steering column
+   The 40 steering cells (8 Ma, 10 Mb1 and 22 Mb2) and two dummies make a
+   column of 292 um, which no longer fitted between the vdd2 decoupling and
+   the north edge. The column now stands east of the decoupling over the
+   core's height, and the M3 cells face its middle. Each group is spread
+   evenly over one half of the column and mirrored into the other, so every
+   group's centroid is at the centre. The decoder, Cmb1, Cmb2a, Cmb2b and
+   Cout sit in a lane east of the column's tracks. Cmb1 hangs from the
+   decoder and Cmb2a and Cmb2b stand on Cout, so a fault that drops one
+   bypass moves no other device or port. The core grew to 440 by 346 um.
+   The extraction puts 627 fF of wiring capacitance on x and 171 fF on d3,
+   most of it in the cells' own strips (about 9 fF a cell between source
+   and drain).
+
 RF model
 --------
 

@@ -60,9 +60,9 @@ The stretch row for IIP3 is met at four corners: the three hot corners at 0.9 V 
 
 The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Every planted fault is caught, each circuit fault on a view remade from its own patched layout: no_mb_gate_bypass fails the gain step at ss_m40C_0v9 (4.47 dB), no_mb_gate_bypass_mismatch fails the step over 30 seeds at every corner (4.34 dB), narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints: the third gain range and the second band of the specification's later work are not built yet, and the IIP3 stretch row is unmet.
 
-![Drawn haclna_core, 347 by 346 um](doc/layout.png)
+![Drawn haclna_core, 440 by 346 um](doc/layout.png)
 
-The core is 347 by 346 um. The input stage sits on the west edge with M1's source track under the s1 port, the cascode row in the north-west, the gain stage on the east edge with Ma and Mb alternating in one column against the M3 column, and the bias generator in the south-west. The 20 pF of MIM decoupling on vdd1 and vdd2 forms the rails.
+The core is 440 by 346 um. The input stage sits on the west edge with M1's source track under the s1 port, the cascode row in the north-west, and the bias generator in the south-west. The gain stage stands on the east edge: Ma, Mb1 and Mb2 are interleaved in one column with a dummy at each end, and every group's centroid is at the column's centre. The M3 cells face its middle across the node x track. The range decoder, the Mb gate bypasses and Cout sit in a lane east of the column's tracks. The 20 pF of MIM decoupling on vdd1 and vdd2 forms the rails.
 
 ## Behavioural model
 
