@@ -27,7 +27,7 @@ XMa_5 d3 vdd2 x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMa_6 d3 vdd2 x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMa_7 d3 vdd2 x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMa_8 d3 vdd2 x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
-XMb1_1 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1 $ ten cells, two more than Ma for the signal that node x loses in the high range
+XMb1_1 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1 $ nine cells, one more than Ma for the signal that node x loses in the high range
 XMb1_2 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_3 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_4 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
@@ -36,7 +36,6 @@ XMb1_6 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_7 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_8 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_9 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
-XMb1_10 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_1 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1 $ 22 cells, Ma keeps under a quarter of M3's current in the lowest range
 XMb2_2 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_3 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1

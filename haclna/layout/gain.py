@@ -16,17 +16,20 @@ def interleave(groups):
     """Return the cells of all groups in one row, each group spread evenly and mirrored about the centre.
 
     Every group then has its centroid at the row's centre, so a linear gradient
-    moves no group's share of the current.
+    moves no group's share of the current. A group of an odd count puts its
+    spare cell in the middle of the row, so at most one group may be odd.
     """
-    half = sum(len(cells) for cells in groups) // 2
+    odd = [index for index, cells in enumerate(groups) if len(cells) % 2]
+    if len(odd) > 1:
+        names = ", ".join(groups[index][0].prefix for index in odd)
+        raise ValueError(f"{names} have odd counts, and a mirrored row holds only one odd group")
+    half = sum(len(cells) // 2 for cells in groups)
     slots = []
     for index, cells in enumerate(groups):
-        if len(cells) % 2:
-            raise ValueError(f"{cells[0].prefix} has {len(cells)} cells, which no mirrored row holds")
         count = len(cells) // 2
         slots += [((k + 0.5) * half / count, index) for k in range(count)]
     order = [index for _, index in sorted(slots)]
-    order += order[::-1]
+    order += odd + order[::-1]
     pools = [list(cells) for cells in groups]
     return [pools[index].pop(0) for index in order]
 
