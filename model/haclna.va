@@ -3,10 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Same pins as haclna. low_range above vdd/2 selects the low range's parameters.
-module haclna_va(rfin, rfout, low_range, vdd, vss);
-    inout rfin, rfout, low_range, vdd, vss;
-    electrical rfin, rfout, low_range, vdd, vss;
+// Same pins as haclna. lowest_range above vdd/2 selects the lowest range's parameters
+// whatever low_range is; low_range above vdd/2 alone selects the low range's.
+module haclna_va(rfin, rfout, low_range, lowest_range, vdd, vss);
+    inout rfin, rfout, low_range, lowest_range, vdd, vss;
+    electrical rfin, rfout, low_range, lowest_range, vdd, vss;
     electrical g, m;
 
     branch (rfin, g) b_in;     // rin in series with lin
@@ -43,27 +44,52 @@ module haclna_va(rfin, rfout, low_range, vdd, vss);
     parameter real inm_lo = 0 from [0:inf);
     parameter real ino_lo = 0 from [0:inf);
 
+    // lowest range
+    parameter real rin_lw = 50 from (0:inf);
+    parameter real lin_lw = 1e-9 from (0:inf);
+    parameter real cin_lw = 0.78e-12 from (0:inf);
+    parameter real gm_lw = 0.025 from [0:inf);
+    parameter real fm_lw = 5.7e9 from (0:inf);
+    parameter real qm_lw = 3 from (0:inf);
+    parameter real ro_lw = 300 from (0:inf);
+    parameter real lo_lw = 2e-9 from (0:inf);
+    parameter real co_lw = 0.2e-12 from [0:inf);
+    parameter real a3_lw = 0 from (-inf:0];
+    parameter real eni_lw = 0 from [0:inf);
+    parameter real inm_lw = 0 from [0:inf);
+    parameter real ino_lw = 0 from [0:inf);
+
     parameter real idd = 9e-3 from [0:inf);        // supply current (A)
     parameter real vswitch = 0.02 from (0:inf);    // width of the range threshold (V)
 
-    real sel, rin, lin, cin, gm, a3, lm, cm, ro, lo, co, eni, inm, ino, vg;
+    real low_set, lowest_set, high, low, lowest;
+    real rin, lin, cin, gm, a3, fm, qm, lm, cm, ro, lo, co, eni, inm, ino, vg;
 
     analog begin
-        // 0 in the high range, 1 in the low range, smooth about vdd/2
-        sel = 0.5 * (1 + tanh((V(low_range, vss) - 0.5 * V(vdd, vss)) / vswitch));
-        rin = rin_hi + sel * (rin_lo - rin_hi);
-        lin = lin_hi + sel * (lin_lo - lin_hi);
-        cin = cin_hi + sel * (cin_lo - cin_hi);
-        gm = gm_hi + sel * (gm_lo - gm_hi);
-        a3 = a3_hi + sel * (a3_lo - a3_hi);
-        lm = 1 / (2 * `M_PI * (fm_hi + sel * (fm_lo - fm_hi)) * (qm_hi + sel * (qm_lo - qm_hi)));
-        cm = (qm_hi + sel * (qm_lo - qm_hi)) / (2 * `M_PI * (fm_hi + sel * (fm_lo - fm_hi)));
-        ro = ro_hi + sel * (ro_lo - ro_hi);
-        lo = lo_hi + sel * (lo_lo - lo_hi);
-        co = co_hi + sel * (co_lo - co_hi);
-        eni = eni_hi + sel * (eni_lo - eni_hi);
-        inm = inm_hi + sel * (inm_lo - inm_hi);
-        ino = ino_hi + sel * (ino_lo - ino_hi);
+        // weights of the three ranges, smooth about vdd/2
+        low_set = 0.5 * (1 + tanh((V(low_range, vss) - 0.5 * V(vdd, vss)) / vswitch));
+        lowest_set = 0.5 * (1 + tanh((V(lowest_range, vss) - 0.5 * V(vdd, vss)) / vswitch));
+        high = (1 - lowest_set) * (1 - low_set);
+        low = (1 - lowest_set) * low_set;
+        lowest = lowest_set;
+
+        rin = high * rin_hi + low * rin_lo + lowest * rin_lw;
+        lin = high * lin_hi + low * lin_lo + lowest * lin_lw;
+        cin = high * cin_hi + low * cin_lo + lowest * cin_lw;
+        gm = high * gm_hi + low * gm_lo + lowest * gm_lw;
+        a3 = high * a3_hi + low * a3_lo + lowest * a3_lw;
+        fm = high * fm_hi + low * fm_lo + lowest * fm_lw;
+        qm = high * qm_hi + low * qm_lo + lowest * qm_lw;
+        ro = high * ro_hi + low * ro_lo + lowest * ro_lw;
+        lo = high * lo_hi + low * lo_lo + lowest * lo_lw;
+        co = high * co_hi + low * co_lo + lowest * co_lw;
+        eni = high * eni_hi + low * eni_lo + lowest * eni_lw;
+        inm = high * inm_hi + low * inm_lo + lowest * inm_lw;
+        ino = high * ino_hi + low * ino_lo + lowest * ino_lw;
+
+        // unit-peak interstage tank of resonance fm and quality qm
+        lm = 1 / (2 * `M_PI * fm * qm);
+        cm = qm / (2 * `M_PI * fm);
 
         // input: series R, L and C
         // rin is noiseless, because the three fitted sources carry all the added noise

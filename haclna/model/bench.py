@@ -20,7 +20,7 @@ RANGES = decks.RANGES
 BAND = (5.6e9, 5.8e9)
 # Available power of each tone of the transistors' two-tone. The intercepts lie near -11 dBm in
 # both ranges, so the products sit about 58 dB under the fundamentals, which move by under 0.05 dB.
-TWO_TONE_DBM = {"hi": -40.0, "lo": -40.0}
+TWO_TONE_DBM = {"hi": -40.0, "lo": -40.0, "lw": -40.0}
 # The model's two-tone lies 30 dB under the intercept of its equations.
 MODEL_BACKOFF_DB = 30.0
 # Solve the transistors with KLU, several times faster on the extracted core. Raise the charge
@@ -46,9 +46,9 @@ def simulate(folder, prefix, device, vdd, options, two_tone_amplitudes, plan):
 
     Returns the data of each range and the supply current.
     """
-    def two_tone(name, low, amplitude):
-        deck = decks.two_tone_deck(device, vdd, low, amplitude, plan, options)
-        return decks.read_two_tone(decks.run(folder, f"{prefix}_two_tone_{name}", deck), amplitude, plan)
+    def two_tone(selected, amplitude):
+        deck = decks.two_tone_deck(device, vdd, selected, amplitude, plan, options)
+        return decks.read_two_tone(decks.run(folder, f"{prefix}_two_tone_{selected.name}", deck), amplitude, plan)
 
     def sweeps():
         ac = decks.run(folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
@@ -58,9 +58,9 @@ def simulate(folder, prefix, device, vdd, options, two_tone_amplitudes, plan):
     # Run the first two-tone beside the sweeps, which run in turn because the noise deck starts
     # from the ac deck's operating point.
     jobs = [
-        (suffix, partial(two_tone, name, low, two_tone_amplitudes[suffix]))
-        for suffix, name, low in RANGES
-        if suffix in two_tone_amplitudes
+        (selected.suffix, partial(two_tone, selected, two_tone_amplitudes[selected.suffix]))
+        for selected in RANGES
+        if selected.suffix in two_tone_amplitudes
     ]
     jobs.insert(1, ("sweeps", sweeps))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -68,7 +68,7 @@ def simulate(folder, prefix, device, vdd, options, two_tone_amplitudes, plan):
     ac, noise = futures.pop("sweeps").result()
 
     data = {"idd": decks.read_supply_current(ac)}
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         data[suffix] = decks.read_ac(ac, name)
         data[suffix].update(decks.read_noise(noise, name))
         if suffix in futures:
@@ -84,7 +84,7 @@ def simulate_transistors(folder, device, vdd):
 def simulate_model(folder, card, vdd):
     """The compiled model through the same ac and noise decks, and its own two-tone in every range."""
     amplitudes = {}
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         intercept = two_tone_iip3_dbm(range_parameters(card, suffix), decks.MODEL_TWO_TONE.tones)
         amplitudes[suffix] = decks.amplitude_of_dbm(intercept - MODEL_BACKOFF_DB)
     device = decks.model_device(OSDI, card)
@@ -92,9 +92,9 @@ def simulate_model(folder, card, vdd):
 
 
 def fit(data, load_kelvin):
-    """The model card from the data of both ranges, with the bench's load at load_kelvin."""
+    """The model card from the data of every range, with the bench's load at load_kelvin."""
     card = {}
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         try:
             p = fit_range(data[suffix], load_kelvin)
         except FitError as error:
@@ -158,17 +158,17 @@ def main():
     model = simulate_model(folder, card, vdd)
 
     # gain and noise against the transistors
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         report("gain_error_db", abs(gain_at(model[suffix], decks.TONE_HZ) - gain_at(measured[suffix], decks.TONE_HZ)))
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         report(f"gain_{name}_db", least_gain_in_band(model[suffix]))
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         report("nf_db" if suffix == "hi" else f"nf_{name}_db", float(np.max(noise_figure_db(model[suffix]))))
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         report("nf_error_db", noise_figure_error_db(model[suffix], measured[suffix]))
 
     # IIP3, the model's from its own two-tone
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         own = measured[suffix].get("two_tone")
         if own is None:
             continue
@@ -178,10 +178,10 @@ def main():
         report("iip3_error_db", abs(model[suffix]["two_tone"]["iip3_dbm"] - own["iip3_dbm"]))
 
     # the fit and the runs, for the log
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         fitted = 20 * np.log10(abs(voltage_gain(range_parameters(card, suffix), decks.TONE_HZ)))
         print(f"fit: {name} range, equations {fitted:.3f} dB, transistors {gain_at(measured[suffix], decks.TONE_HZ):.3f} dB")
-    for suffix, name, low in RANGES:
+    for suffix, name, *_ in RANGES:
         own = measured[suffix].get("two_tone")
         if own is not None:
             print(f"two tones: {name} range at {source_dbm(own['source_amplitude']):.1f} dBm a tone, "

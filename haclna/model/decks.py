@@ -11,8 +11,17 @@ from haclna import rf
 from haclna.model.fit import LOAD_FARAD, LOAD_OHM, SOURCE_OHM, FitError, intercept_dbm
 from haclna.spiceio import read_table
 
-# suffix of the model's parameters, name, and whether low_range is asserted
-RANGES = (("hi", "high", False), ("lo", "low", True))
+
+class Range(NamedTuple):
+    """Suffix of the model's parameters, name, and whether low_range and lowest_range are asserted."""
+
+    suffix: str
+    name: str
+    low: bool
+    lowest: bool
+
+
+RANGES = (Range("hi", "high", False, False), Range("lo", "low", True, False), Range("lw", "lowest", False, True))
 TONE_HZ = 5.7e9
 SWEEP = (4.7e9, 6.7e9, 41)  # gain and output sweep, 50 MHz apart
 NOISE_SWEEP = (5.6e9, 5.8e9, 21)
@@ -54,6 +63,7 @@ Rs src rfin {SOURCE_OHM:g} noisy=0
 Cmix rfout 0 {LOAD_FARAD:g}
 Rmix rfout 0 {LOAD_OHM:g}
 Rrange range low_range 1k
+Rlowest lowest lowest_range 1k
 """
 
 
@@ -65,7 +75,7 @@ def transistor_device(header, netlist, root):
     """The transistors: the kit's header, the extracted core and the coils of haclna."""
     return (
         f".include {header}\n.include {netlist}\n.include {Path(root) / 'spice' / 'haclna.spice'}\n"
-        "Xdut rfin rfout low_range vdd 0 haclna\n"
+        "Xdut rfin rfout low_range lowest_range vdd 0 haclna\n"
     )
 
 
@@ -73,7 +83,24 @@ def model_device(osdi, card):
     """The compiled model with its parameter card."""
     lines = [f"pre_osdi {osdi}"]
     text = ".model haclna_card haclna_va\n" + "".join(f"+ {name}={value:.10g}\n" for name, value in card.items())
-    return {"control": lines, "text": text + "Ndut rfin rfout low_range vdd 0 haclna_card\n"}
+    return {"control": lines, "text": text + "Ndut rfin rfout low_range lowest_range vdd 0 haclna_card\n"}
+
+
+def range_named(name):
+    for selected in RANGES:
+        if selected.name == name:
+            return selected
+    raise ValueError(f"no range is named {name}")
+
+
+def range_levels(selected, vdd):
+    """Voltages of the sources behind low_range and lowest_range that select a range."""
+    return (vdd if selected.low else 0.0, vdd if selected.lowest else 0.0)
+
+
+def _select(selected, vdd):
+    low, lowest = range_levels(selected, vdd)
+    return [f"alter vrange dc = {low:g}", f"alter vlowest dc = {lowest:g}"]
 
 
 def _device_parts(device):
@@ -96,12 +123,13 @@ def _deck(title, device, vdd, body, control, options=""):
 
 
 def ac_deck(device, vdd, options=""):
-    """Forward and output sweeps in both ranges, and the supply current."""
+    """Forward and output sweeps in every range, and the supply current."""
     start, stop, points = SWEEP
     control = ["op", "let idd = -i(vsup)", "print idd", "print all > op.txt"]
-    for suffix, name, low in RANGES:
+    for selected in RANGES:
+        name = selected.name
+        control += _select(selected, vdd)
         control += [
-            f"alter vrange dc = {vdd if low else 0.0:g}",
             "alter @vs[acmag] = 1",
             "alter @iout[acmag] = 0",
             f"ac lin {points} {start:g} {stop:g}",
@@ -117,7 +145,7 @@ def ac_deck(device, vdd, options=""):
             "let z_im = imag(v(rfout))",
             f"wrdata output_{name}.txt z_re z_im",
         ]
-    body = "Vs src 0 dc 0 ac 1\nIout 0 rfout dc 0 ac 0\nVrange range 0 dc 0\n"
+    body = "Vs src 0 dc 0 ac 1\nIout 0 rfout dc 0 ac 0\nVrange range 0 dc 0\nVlowest lowest 0 dc 0\n"
     return _deck("model bench: ac sweeps", device, vdd, body, control, options)
 
 
@@ -129,16 +157,16 @@ def noise_deck(device, vdd, nodeset):
     core at ss_m40C_0v9_pbcs, where KLU converges.
     """
     start, stop, points = NOISE_SWEEP
-    body = "Vs src 0 dc 0 ac 1\nVrange range 0 dc 0\n"
+    body = "Vs src 0 dc 0 ac 1\nVrange range 0 dc 0\nVlowest lowest 0 dc 0\n"
     body += "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodeset.items())
     control = []
-    for number, (suffix, name, low) in enumerate(RANGES):
+    for number, selected in enumerate(RANGES):
         # each .noise makes two plots, the spectrum first
+        control += _select(selected, vdd)
         control += [
-            f"alter vrange dc = {vdd if low else 0.0:g}",
             f"noise v(rfout) Vs lin {points} {start:g} {stop:g} 1",
             f"setplot noise{2 * number + 1}",
-            f"wrdata noise_{name}.txt inoise_spectrum",
+            f"wrdata noise_{selected.name}.txt inoise_spectrum",
         ]
     return _deck("model bench: noise", device, vdd, body, control)
 
@@ -156,13 +184,14 @@ def whole_periods(plan):
             raise ValueError(f"the two-tone window of {plan.window:g} s holds {periods:.6g} periods of {frequency:g} Hz")
 
 
-def two_tone_deck(device, vdd, low_range, source_amplitude, plan, options=""):
-    """Two equal tones from the operating point; only the window is written."""
+def two_tone_deck(device, vdd, selected, source_amplitude, plan, options=""):
+    """Two equal tones from the operating point in the range selected; only the window is written."""
     whole_periods(plan)
-    level = vdd if low_range else 0.0
+    low, lowest = range_levels(selected, vdd)
     body = (
         f"Bs src 0 V = {source_amplitude:.6g} * (sin(2 * pi * {plan.low:g} * time) + sin(2 * pi * {plan.high:g} * time))\n"
-        f"Vrange range 0 dc {level:g}\n"
+        f"Vrange range 0 dc {low:g}\n"
+        f"Vlowest lowest 0 dc {lowest:g}\n"
     )
 
     # The step limit sets the time points, so it is the accuracy of the trapezoidal rule.

@@ -33,7 +33,7 @@ def main():
     print("speed: running the two-tone on the model", flush=True)
     device = decks.model_device(bench.OSDI, card)
     amplitude = decks.amplitude_of_dbm(bench.TWO_TONE_DBM["lo"])
-    deck = decks.two_tone_deck(device, vdd, True, amplitude, decks.TRANSISTOR_TWO_TONE, bench.MODEL_OPTIONS)
+    deck = decks.two_tone_deck(device, vdd, decks.range_named("low"), amplitude, decks.TRANSISTOR_TWO_TONE, bench.MODEL_OPTIONS)
     where = decks.run(folder, "model_two_tone_low", deck)
     decks.read_two_tone(where, amplitude, decks.TRANSISTOR_TWO_TONE)
 
