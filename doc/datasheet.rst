@@ -643,8 +643,9 @@ build/model/haclna.osdi. For each range it carries a series R, L and C at the
 input, a transconductance from the voltage across that C with a third-order
 term, a unit-peak interstage tank, a 1 S stage into an output tank, and three
 white noise sources: a voltage in series with the input, a current into the
-interstage tank and a current at the output. ``low_range`` above vdd/2
-selects the low range's parameters.
+interstage tank and a current at the output. ``lowest_range`` above vdd/2
+selects the lowest range's parameters whatever ``low_range`` is, and
+``low_range`` above vdd/2 alone selects the low range's.
 
 The model bench fits the parameters at each corner from simulations of the
 merged view: ac sweeps from 4.7 to 6.7 GHz for the input, gain and output
@@ -652,7 +653,7 @@ impedance, .noise over the band for the three noise densities, and the
 two-tone of each range above for the third-order term. a3 is set so that the
 model's equations read the transistors' intercept with the same tones. The
 model's own IIP3 (row iip3) comes from a two-tone of the compiled model
-20 MHz apart, 30 dB under its intercept. To get the parameter card of a
+40 MHz apart, 30 dB under its intercept. To get the parameter card of a
 corner, run
 
 ::
@@ -669,11 +670,12 @@ the card with
    pre_osdi build/model/haclna.osdi
    .endc
    .include haclna_card.mod
-   Ndut rfin rfout low_range vdd vss haclna_card
+   Ndut rfin rfout low_range lowest_range vdd vss haclna_card
 
-The table gives the parameters of each range, with the values that the model
-bench fitted at tt_27C_1v2 in the sign-off run named under Characteristics.
-The suffix ``_hi`` names the high range and ``_lo`` the low range.
+The suffix ``_hi`` names the high range, ``_lo`` the low range and ``_lw``
+the lowest range. The table gives the parameters of the high and low ranges,
+with the values that the model bench fitted at tt_27C_1v2 in the sign-off run
+named under Characteristics.
 
 .. list-table::
    :header-rows: 1

@@ -31,8 +31,10 @@ from haclna.spiceio import SimulatorOutputError
 ROOT = Path(__file__).resolve().parents[1]
 KELVIN = 300.15  # ngspice's default 27 C
 FAST = decks.TRANSISTOR_TWO_TONE
+SUFFIXES = tuple(selected.suffix for selected in decks.RANGES)
+LOW = decks.range_named("low")
 
-# a card near the amplifier's own, with the two ranges unlike each other
+# a card near the amplifier's own, with the three ranges unlike each other
 CARD = {
     "rin_hi": 48.0, "lin_hi": 1.2e-9, "cin_hi": 0.45e-12, "gm_hi": 0.08, "fm_hi": 5.8e9, "qm_hi": 2.5,
     "ro_hi": 400.0, "lo_hi": 2.2e-9, "co_hi": 0.15e-12, "a3_hi": -170.0,
@@ -40,6 +42,9 @@ CARD = {
     "rin_lo": 52.0, "lin_lo": 1.1e-9, "cin_lo": 0.5e-12, "gm_lo": 0.04, "fm_lo": 5.6e9, "qm_lo": 2.0,
     "ro_lo": 380.0, "lo_lo": 2.1e-9, "co_lo": 0.16e-12, "a3_lo": -55.0,
     "eni_lo": 1e-19, "inm_lo": 2e-21, "ino_lo": 2e-22,
+    "rin_lw": 55.0, "lin_lw": 1.0e-9, "cin_lw": 0.55e-12, "gm_lw": 0.02, "fm_lw": 5.5e9, "qm_lw": 3.0,
+    "ro_lw": 360.0, "lo_lw": 2.3e-9, "co_lw": 0.12e-12, "a3_lw": -30.0,
+    "eni_lw": 2e-19, "inm_lw": 4e-21, "ino_lw": 1e-22,
     "idd": 9e-3,
 }
 
@@ -61,7 +66,7 @@ def fast_amplitudes(card):
     # 30 dB under each range's intercept
     return {
         suffix: decks.amplitude_of_dbm(two_tone_iip3_dbm(range_of(card, suffix), FAST.tones) - 30)
-        for suffix in ("hi", "lo")
+        for suffix in SUFFIXES
     }
 
 
@@ -77,7 +82,7 @@ def simulated(osdi, tmp_path_factory):
 
 def test_fit_gives_back_the_linear_parameters(simulated):
     got = bench.fit(simulated, KELVIN)
-    for suffix in ("hi", "lo"):
+    for suffix in SUFFIXES:
         for key in ("rin", "lin", "cin", "gm", "fm", "qm", "ro", "lo", "co"):
             name = f"{key}_{suffix}"
             assert got[name] == pytest.approx(CARD[name], rel=1e-3), name
@@ -86,7 +91,7 @@ def test_fit_gives_back_the_linear_parameters(simulated):
 
 def test_fit_gives_back_the_noise_sources(simulated):
     got = bench.fit(simulated, KELVIN)
-    for suffix in ("hi", "lo"):
+    for suffix in SUFFIXES:
         for key in NOISE_PARAMETERS:
             name = f"{key}_{suffix}"
             assert got[name] == pytest.approx(CARD[name], rel=1e-3), name
@@ -95,12 +100,12 @@ def test_fit_gives_back_the_noise_sources(simulated):
 def test_fit_gives_back_the_third_order_terms(simulated):
     # the two-tone of the model reads within 0.01 dB of its equations, 0.25 % in a3
     got = bench.fit(simulated, KELVIN)
-    for suffix in ("hi", "lo"):
+    for suffix in SUFFIXES:
         assert got[f"a3_{suffix}"] == pytest.approx(CARD[f"a3_{suffix}"], rel=0.01)
 
 
 def test_model_noise_matches_its_equations(simulated):
-    for suffix in ("hi", "lo"):
+    for suffix in SUFFIXES:
         p = range_of(CARD, suffix)
         frequency = simulated[suffix]["noise_frequency"]
         load = noise_shapes(p, frequency)[:, 2] * 4 * 1.380649e-23 * KELVIN / 1e3
@@ -109,7 +114,7 @@ def test_model_noise_matches_its_equations(simulated):
 
 
 def test_model_gain_matches_its_equations(simulated):
-    for suffix in ("hi", "lo"):
+    for suffix in SUFFIXES:
         p = range_of(CARD, suffix)
         measured = simulated[suffix]
         expected = 20 * np.log10(np.abs(voltage_gain(p, measured["frequency"])))
@@ -119,7 +124,43 @@ def test_model_gain_matches_its_equations(simulated):
 def test_ranges_are_not_swapped(simulated):
     high = bench.gain_at(simulated["hi"], 5.7e9)
     low = bench.gain_at(simulated["lo"], 5.7e9)
+    lowest = bench.gain_at(simulated["lw"], 5.7e9)
     assert high - low > 3
+    assert low - lowest > 3
+
+
+def test_lowest_range_overrides_low_range(osdi, tmp_path, monkeypatch):
+    # both pins high reads the lowest range's gain
+    both = decks.Range("lw", "both", True, True)
+    monkeypatch.setattr(decks, "RANGES", (both,))
+    print("simulating the model with low_range and lowest_range both high")
+    where = decks.run(tmp_path, "both", decks.ac_deck(decks.model_device(osdi, CARD), 1.2, bench.MODEL_OPTIONS))
+    measured = decks.read_ac(where, "both")
+    expected = 20 * np.log10(np.abs(voltage_gain(range_of(CARD, "lw"), measured["frequency"])))
+    assert 20 * np.log10(np.abs(measured["gain"])) == pytest.approx(expected, abs=1e-3)
+
+
+def test_range_levels():
+    assert decks.range_levels(decks.range_named("high"), 1.2) == (0.0, 0.0)
+    assert decks.range_levels(decks.range_named("low"), 1.2) == (1.2, 0.0)
+    assert decks.range_levels(decks.range_named("lowest"), 0.9) == (0.0, 0.9)
+    with pytest.raises(ValueError):
+        decks.range_named("middle")
+
+
+def test_every_deck_drives_lowest_range():
+    transistors = decks.transistor_device("header.spice", "core.spice", ROOT)
+    model = decks.model_device("haclna.osdi", CARD)
+    assert "Xdut rfin rfout low_range lowest_range vdd 0 haclna" in transistors
+    assert "Ndut rfin rfout low_range lowest_range vdd 0 haclna_card" in model["text"]
+    sweeps = (decks.ac_deck(transistors, 1.2), decks.noise_deck(transistors, 1.2, {}))
+    for deck in sweeps:
+        assert "Rlowest lowest lowest_range 1k" in deck
+        assert "Vlowest lowest 0 dc 0" in deck
+        assert "alter vlowest dc = 1.2" in deck
+    deck = decks.two_tone_deck(transistors, 1.2, decks.range_named("lowest"), 0.01, FAST)
+    assert "Rlowest lowest lowest_range 1k" in deck
+    assert "Vrange range 0 dc 0\nVlowest lowest 0 dc 1.2" in deck
 
 
 # ---- third-order intercept ----
@@ -190,7 +231,7 @@ def test_two_tone_window_of_broken_periods_fails(tmp_path):
     # 5.65 and 5.7 GHz need 20 ns, so 10 ns leaves half a period of each product
     plan = FAST._replace(low=5.65e9)
     with pytest.raises(ValueError):
-        decks.two_tone_deck("", 1.2, True, 0.01, plan)
+        decks.two_tone_deck("", 1.2, LOW, 0.01, plan)
     with pytest.raises(ValueError):
         decks.read_two_tone(write_two_tone(tmp_path, 0.01, 3.0, -0.8), 0.01, plan)
 
@@ -215,7 +256,7 @@ def test_model_iip3_from_two_tones_meets_the_equations(osdi, tmp_path):
     for plan in (decks.MODEL_TWO_TONE, FAST):
         expected = two_tone_iip3_dbm(range_of(CARD, "lo"), plan.tones)
         amplitude = decks.amplitude_of_dbm(expected - 30)
-        deck = decks.two_tone_deck(decks.model_device(osdi, CARD), 1.2, True, amplitude, plan, bench.MODEL_OPTIONS)
+        deck = decks.two_tone_deck(decks.model_device(osdi, CARD), 1.2, LOW, amplitude, plan, bench.MODEL_OPTIONS)
         where = decks.run(tmp_path, f"two_tone_{plan.window:g}", deck)
         assert decks.read_two_tone(where, amplitude, plan)["iip3_dbm"] == pytest.approx(expected, abs=0.05)
 
@@ -227,7 +268,7 @@ def test_model_iip3_moves_with_a3(osdi, tmp_path):
     for a3 in (-10.0, -40.0):
         card = dict(CARD, a3_lo=a3)
         amplitude = decks.amplitude_of_dbm(two_tone_iip3_dbm(range_of(card, "lo"), plan.tones) - 30)
-        deck = decks.two_tone_deck(decks.model_device(osdi, card), 1.2, True, amplitude, plan, bench.MODEL_OPTIONS)
+        deck = decks.two_tone_deck(decks.model_device(osdi, card), 1.2, LOW, amplitude, plan, bench.MODEL_OPTIONS)
         results.append(decks.read_two_tone(decks.run(tmp_path, f"two_tone_{-a3:g}", deck), amplitude, plan)["iip3_dbm"])
     assert results[0] - results[1] == pytest.approx(6.02, abs=0.1)
 
@@ -342,7 +383,7 @@ def write_sweeps(folder):
     folder.mkdir(parents=True, exist_ok=True)
     start, stop, points = decks.SWEEP
     frequency = np.linspace(start, stop, points)
-    for name in ("high", "low"):
+    for name in ("high", "low", "lowest"):
         forward = np.column_stack([frequency, np.full(points, 0.5), np.zeros(points), np.full(points, 5.0), np.zeros(points)])
         np.savetxt(folder / f"forward_{name}.txt", forward, header="frequency rin_re rin_im out_re out_im", comments="")
         output = np.column_stack([frequency, np.full(points, 200.0), np.zeros(points)])

@@ -18,8 +18,9 @@ OSDI = ROOT / "build" / "model" / "haclna.osdi"
 SOURCE = ROOT / "model" / "haclna.va"
 RANGES = decks.RANGES
 BAND = (5.6e9, 5.8e9)
-# Available power of each tone of the transistors' two-tone. The intercepts lie near -11 dBm in
-# both ranges, so the products sit about 58 dB under the fundamentals, which move by under 0.05 dB.
+# Available power of each tone of the transistors' two-tone. The intercepts lie near -10 dBm in
+# every range, the lowest included, so the products sit about 60 dB under the fundamentals, far
+# above LEAST_PRODUCT, and the fundamentals move by under 0.05 dB.
 TWO_TONE_DBM = {"hi": -40.0, "lo": -40.0, "lw": -40.0}
 # The model's two-tone lies 30 dB under the intercept of its equations.
 MODEL_BACKOFF_DB = 30.0

@@ -48,9 +48,11 @@ class TwoTone(NamedTuple):
         return (2 * self.low - self.high, 2 * self.high - self.low)
 
 
-# The model's own, 20 MHz apart, so that each tank sees one gain; every product has a whole
-# number of periods in 100 ns.
-MODEL_TWO_TONE = TwoTone(5.69e9, 5.71e9, 20e-9, 100e-9, 40)
+# The model's own, 40 MHz apart, so that each tank sees one gain. Every tone and product is a
+# multiple of 40 MHz, so a 25 ns window holds whole periods. 20 MHz apart needed 100 ns, four
+# times the CPU time, for an intercept under 0.02 dB away. 10 ns of settling is 25 time
+# constants of the fitted tanks.
+MODEL_TWO_TONE = TwoTone(5.68e9, 5.72e9, 10e-9, 25e-9, 40)
 # The transistors' is short: 100 MHz apart for a 10 ns window, after 4 ns, ten time constants of
 # the tanks, at 16 points a period. At 3 ns the tanks' own ringing still reached the product bins
 # and moved the intercept by 0.4 dB.
