@@ -134,7 +134,7 @@ def test_lowest_range_overrides_low_range(osdi, tmp_path, monkeypatch):
     both = decks.Range("lw", "both", True, True)
     monkeypatch.setattr(decks, "RANGES", (both,))
     print("simulating the model with low_range and lowest_range both high")
-    where = decks.run(tmp_path, "both", decks.ac_deck(decks.model_device(osdi, CARD), 1.2, bench.MODEL_OPTIONS))
+    where = decks.run(tmp_path, "both", decks.ac_deck(decks.model_device(osdi, CARD), 1.2, {}, bench.MODEL_OPTIONS))
     measured = decks.read_ac(where, "both")
     expected = 20 * np.log10(np.abs(voltage_gain(range_of(CARD, "lw"), measured["frequency"])))
     assert 20 * np.log10(np.abs(measured["gain"])) == pytest.approx(expected, abs=1e-3)
@@ -153,7 +153,7 @@ def test_every_deck_drives_lowest_range():
     model = decks.model_device("haclna.osdi", CARD)
     assert "Xdut rfin rfout low_range lowest_range vdd 0 haclna" in transistors
     assert "Ndut rfin rfout low_range lowest_range vdd 0 haclna_card" in model["text"]
-    sweeps = (decks.ac_deck(transistors, 1.2), decks.noise_deck(transistors, 1.2, {}))
+    sweeps = (decks.ac_deck(transistors, 1.2, {}), decks.noise_deck(transistors, 1.2, {}))
     for deck in sweeps:
         assert "Rlowest lowest lowest_range 1k" in deck
         assert "Vlowest lowest 0 dc 0" in deck
@@ -161,6 +161,13 @@ def test_every_deck_drives_lowest_range():
     deck = decks.two_tone_deck(transistors, 1.2, decks.range_named("lowest"), 0.01, FAST)
     assert "Rlowest lowest lowest_range 1k" in deck
     assert "Vrange range 0 dc 0\nVlowest lowest 0 dc 1.2" in deck
+
+
+
+def test_two_tone_starts_from_the_nodeset():
+    deck = decks.two_tone_deck("", 1.2, LOW, 0.01, FAST, nodeset={"vdd": 1.19, "xdut.d1": 1.07})
+    assert ".nodeset v(vdd)=1.19\n.nodeset v(xdut.d1)=1.07\n" in deck
+    assert ".nodeset" not in decks.two_tone_deck("", 1.2, LOW, 0.01, FAST)
 
 
 # ---- third-order intercept ----

@@ -43,32 +43,37 @@ def check_model():
 
 
 def simulate(folder, prefix, device, vdd, options, two_tone_amplitudes, plan):
-    """Run the ac and noise decks on one device, and a two-tone in each range given an amplitude.
+    """Run the op, ac and noise decks on one device, and a two-tone in each range given an amplitude.
 
     Returns the data of each range and the supply current.
     """
+    # every later deck starts from this operating point
+    op = decks.run(folder, f"{prefix}_op", decks.op_deck(device, vdd, options))
+    nodeset = decks.read_operating_point(op)
+
+    def sweep(name, deck):
+        return decks.run(folder, f"{prefix}_{name}", deck)
+
     def two_tone(selected, amplitude):
-        deck = decks.two_tone_deck(device, vdd, selected, amplitude, plan, options)
+        deck = decks.two_tone_deck(device, vdd, selected, amplitude, plan, options, nodeset)
         return decks.read_two_tone(decks.run(folder, f"{prefix}_two_tone_{selected.name}", deck), amplitude, plan)
 
-    def sweeps():
-        ac = decks.run(folder, f"{prefix}_ac", decks.ac_deck(device, vdd, options))
-        nodeset = decks.read_operating_point(ac)
-        return ac, decks.run(folder, f"{prefix}_noise", decks.noise_deck(device, vdd, nodeset))
-
-    # Run the first two-tone beside the sweeps, which run in turn because the noise deck starts
-    # from the ac deck's operating point.
+    # run the first two-tone beside the sweeps
     jobs = [
         (selected.suffix, partial(two_tone, selected, two_tone_amplitudes[selected.suffix]))
         for selected in RANGES
         if selected.suffix in two_tone_amplitudes
     ]
-    jobs.insert(1, ("sweeps", sweeps))
+    jobs[1:1] = [
+        ("ac", partial(sweep, "ac", decks.ac_deck(device, vdd, nodeset, options))),
+        ("noise", partial(sweep, "noise", decks.noise_deck(device, vdd, nodeset))),
+    ]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(job) for key, job in jobs}
-    ac, noise = futures.pop("sweeps").result()
+    ac = futures.pop("ac").result()
+    noise = futures.pop("noise").result()
 
-    data = {"idd": decks.read_supply_current(ac)}
+    data = {"idd": decks.read_supply_current(op)}
     for suffix, name, *_ in RANGES:
         data[suffix] = decks.read_ac(ac, name)
         data[suffix].update(decks.read_noise(noise, name))

@@ -124,10 +124,26 @@ def _deck(title, device, vdd, body, control, options=""):
     return "\n".join(lines)
 
 
-def ac_deck(device, vdd, options=""):
-    """Forward and output sweeps in every range, and the supply current."""
-    start, stop, points = SWEEP
+def _nodesets(nodeset):
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodeset.items())
+
+
+def op_deck(device, vdd, options=""):
+    """Operating point in the high range, and the supply current."""
+    body = "Vs src 0 dc 0\nVrange range 0 dc 0\nVlowest lowest 0 dc 0\n"
     control = ["op", "let idd = -i(vsup)", "print idd", "print all > op.txt"]
+    return _deck("model bench: operating point", device, vdd, body, control, options)
+
+
+def ac_deck(device, vdd, nodeset, options=""):
+    """Forward and output sweeps in every range.
+
+    Every ac sweep solves its own operating point. On the transistors these
+    took up to 400 iterations each from scratch, and 5 to 35 from the op
+    deck's nodes, so nodeset holds those.
+    """
+    start, stop, points = SWEEP
+    control = []
     for selected in RANGES:
         name = selected.name
         control += _select(selected, vdd)
@@ -148,19 +164,20 @@ def ac_deck(device, vdd, options=""):
             f"wrdata output_{name}.txt z_re z_im",
         ]
     body = "Vs src 0 dc 0 ac 1\nIout 0 rfout dc 0 ac 0\nVrange range 0 dc 0\nVlowest lowest 0 dc 0\n"
+    body += _nodesets(nodeset)
     return _deck("model bench: ac sweeps", device, vdd, body, control, options)
 
 
 def noise_deck(device, vdd, nodeset):
     """Input-referred noise of every range. .noise runs on the default solver.
 
-    nodeset holds the node voltages of the ac deck's operating point, because
+    nodeset holds the node voltages of the op deck's operating point, because
     the default solver's own gmin and source stepping fail on the extracted
     core at ss_m40C_0v9_pbcs, where KLU converges.
     """
     start, stop, points = NOISE_SWEEP
     body = "Vs src 0 dc 0 ac 1\nVrange range 0 dc 0\nVlowest lowest 0 dc 0\n"
-    body += "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodeset.items())
+    body += _nodesets(nodeset)
     control = []
     for number, selected in enumerate(RANGES):
         # each .noise makes two plots, the spectrum first
@@ -186,7 +203,7 @@ def whole_periods(plan):
             raise ValueError(f"the two-tone window of {plan.window:g} s holds {periods:.6g} periods of {frequency:g} Hz")
 
 
-def two_tone_deck(device, vdd, selected, source_amplitude, plan, options=""):
+def two_tone_deck(device, vdd, selected, source_amplitude, plan, options="", nodeset=None):
     """Two equal tones from the operating point in the range selected; only the window is written."""
     whole_periods(plan)
     low, lowest = range_levels(selected, vdd)
@@ -195,6 +212,7 @@ def two_tone_deck(device, vdd, selected, source_amplitude, plan, options=""):
         f"Vrange range 0 dc {low:g}\n"
         f"Vlowest lowest 0 dc {lowest:g}\n"
     )
+    body += _nodesets(nodeset or {})
 
     # The step limit sets the time points, so it is the accuracy of the trapezoidal rule.
     step = 1 / (plan.points * plan.high)
@@ -233,7 +251,7 @@ def run(folder, name, deck):
 # ---- readers ----
 
 def read_supply_current(where):
-    """The supply current printed by the ac deck, in A."""
+    """The supply current printed by the op deck, in A."""
     for line in (Path(where) / "ngspice.log").read_text(errors="replace").splitlines():
         parts = line.split()
         if len(parts) == 3 and parts[0] == "idd" and parts[1] == "=":
@@ -241,11 +259,11 @@ def read_supply_current(where):
                 return float(parts[2])
             except ValueError:
                 raise SimulationError(f"{where}: idd is not a number: {line.strip()}") from None
-    raise SimulationError(f"{where}: the ac deck printed no idd")
+    raise SimulationError(f"{where}: the op deck printed no idd")
 
 
 def read_operating_point(where):
-    """Node voltages of the ac deck's operating point, from op.txt; branch currents and device-internal nodes left out."""
+    """Node voltages of the op deck's operating point, from op.txt; branch currents and device-internal nodes left out."""
     path = Path(where) / "op.txt"
     if not path.is_file():
         raise SimulationError(f"{path}: no such file")
