@@ -562,6 +562,43 @@ Two-tone shortcuts against a slow reference
    (20 MHz apart) reads 0.15 to 0.17 dB under the bench's two-tone at
    tt_27C_1v2.
 
+Model bench with three ranges
+   With the lowest range's parameter set and a third two-tone on the
+   transistors, the model bench took 20.9 to 24.2 s of ngspice a corner on
+   the schematic at tt_27C_1v2, ss_m40C_0v9, ss_125C_0v9 and ff_m40C_1v32.
+   The two-range bench on the two-range schematic took 14.6 and 12.4 s at
+   tt_27C_1v2 and ss_m40C_0v9. Every ac sweep solved its own operating
+   point from scratch, in up to 400 iterations at ss_m40C_0v9 and about 280
+   in the lowest range at tt_27C_1v2. An op deck now runs first, and every
+   other deck starts from its nodes by .nodeset in 5 to 35 iterations. The
+   model's own two-tone moved from 5.69 and 5.71 GHz in a 100 ns window to
+   5.68 and 5.72 GHz in 25 ns, which moves its intercept by under 0.02 dB.
+   The bench then took 19.2 to 21.4 s at the same corners.
+
+Two-tone points a period on the schematic
+   On the schematic with three ranges at tt_27C_1v2, the transistors'
+   two-tone read the intercepts below at 12, 16 and 32 points a period.
+   The bench's 16 points read about 0.4 dB under 32, where the extracted
+   core of two ranges moved by under 0.1 dB (the table above). a3 is
+   fitted to whatever the bench reads, so the agreement rows do not see
+   this.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Range
+        - 12 points (dBm)
+        - 16 points (dBm)
+        - 32 points (dBm)
+      * - high
+        - -9.85
+        - -9.45
+        - -9.03
+      * - lowest
+        - -10.40
+        - -10.03
+        - -9.63
+
 Low range IIP3
 --------------
 

@@ -131,7 +131,7 @@ def _nodesets(nodeset):
 def op_deck(device, vdd, options=""):
     """Operating point in the high range, and the supply current."""
     body = "Vs src 0 dc 0\nVrange range 0 dc 0\nVlowest lowest 0 dc 0\n"
-    control = ["op", "let idd = -i(vsup)", "print idd", "print all > op.txt"]
+    control = ["op", "print all > op.txt", "let idd = -i(vsup)", "print idd"]
     return _deck("model bench: operating point", device, vdd, body, control, options)
 
 
