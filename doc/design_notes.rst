@@ -573,7 +573,7 @@ Model bench with three ranges
    other deck starts from its nodes by .nodeset in 5 to 35 iterations. The
    model's own two-tone moved from 5.69 and 5.71 GHz in a 100 ns window to
    5.68 and 5.72 GHz in 25 ns, which moves its intercept by under 0.02 dB.
-   The bench then took 19.2 to 21.4 s at the same corners.
+   The bench then took 16.5 to 21.4 s at the same corners over two runs.
 
 Two-tone points a period on the schematic
    On the schematic with three ranges at tt_27C_1v2, the transistors'
