@@ -1,4 +1,4 @@
-haclna gain, input match and noise figure from 4 to 8 GHz, for plots
+haclna gain, input match and noise figure from 4 to 8 GHz, every range, for plots
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
 
@@ -44,5 +44,15 @@ let s11_db = db(2*v(rfin) - 1)
 wrdata curves_low.txt gain_db s11_db
 meas ac gain_low_5p7_db find gain_db at=5.7e9
 echo "gain_low_5p7_db = $&gain_low_5p7_db"
+
+* lowest range, with low_range released
+alter vrange dc = 0
+alter vlowest dc = $vhigh
+ac lin 81 4e9 8e9
+let gain_db = db(v(rfout)/0.5)
+let s11_db = db(2*v(rfin) - 1)
+wrdata curves_lowest.txt gain_db s11_db
+meas ac gain_lowest_5p7_db find gain_db at=5.7e9
+echo "gain_lowest_5p7_db = $&gain_lowest_5p7_db"
 .endc
 .end
