@@ -10,6 +10,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 
 from haclna import rf  # noqa: E402
 from haclna.post import p1db as compression  # noqa: E402
@@ -18,8 +19,10 @@ from haclna.spiceio import SimulatorOutputError, read_table  # noqa: E402
 
 BAND_GHZ = (5.6, 5.8)
 CURVE_POINTS = 81
-RANGES = ("high", "low")
-STYLES = {"high": "-", "low": "--"}
+RANGES = ("high", "low", "lowest")
+STYLES = {"high": "-", "low": "--", "lowest": "-."}
+STEPS = (("high", "low"), ("low", "lowest"))
+STEP_STYLES = ("-", "--")
 LIMIT_STYLE = {"color": "red", "linestyle": ":", "linewidth": 1.5}
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -41,7 +44,7 @@ def read_limits(path):
 
 
 def read_curves(folder, corner):
-    """Gain and S11 of both ranges and the high range's noise figure at one corner."""
+    """Gain and S11 of every range and the high range's noise figure at one corner."""
     run = Path(folder) / "spec" / "curves" / corner
     curves = {}
     for label in RANGES:
@@ -52,23 +55,24 @@ def read_curves(folder, corner):
 
     # Refuse files from different sweeps
     frequency = curves["high"]["frequency"]
-    for other in (curves["low"]["frequency"], noise["frequency"]):
+    for other in [curves[label]["frequency"] for label in RANGES[1:]] + [noise["frequency"]]:
         if not np.allclose(other, frequency, rtol=1e-9):
             raise SimulatorOutputError(f"{run}: the files do not share one frequency sweep")
     curves["frequency"] = frequency
     return curves
 
 
-def read_compression(folder, corner):
-    """Input power and gain of each step of the p1db bench, its ac gain and the P1dB."""
+def read_compression(folder, corner, label="low"):
+    """Input power and gain of each step of one range's p1db run, its ac gain and the P1dB."""
     run = Path(folder) / "spec" / "p1db" / corner
-    reference = compression.read_ac_gain(run / "ac.txt")
-    _, pin, gain = compression.read_steps(run / "tone.txt")
+    ac_name, tone_name = compression.FILES[label]
+    reference = compression.read_ac_gain(run / ac_name)
+    _, pin, gain = compression.read_steps(run / tone_name, label)
     return pin, gain, reference, rf.p1db_dbm(pin, gain, reference_db=reference)
 
 
 def read_stability(folder, corner):
-    """Frequency and Rollett k of both ranges."""
+    """Frequency and Rollett k of every range."""
     run = Path(folder) / "spec" / "stability" / corner
     result = {}
     for label in RANGES:
@@ -88,6 +92,19 @@ def mark_band(axes, value, label):
     axes.hlines(value, *BAND_GHZ, label=label, zorder=3, **LIMIT_STYLE)
 
 
+def key_legend(axes, corners, styles, **options):
+    """Legend of one color a corner and one line style a range or step, then the limits."""
+    handles = [Line2D([], [], color=f"C{index}", label=corner) for index, corner in enumerate(corners)]
+    handles += [Line2D([], [], color="0.3", linestyle=style, label=label) for label, style in styles.items()]
+    handles += axes.get_legend_handles_labels()[0]
+    axes.legend(handles=handles, fontsize=7, **options)
+
+
+def leave_room_below(axes, fraction):
+    bottom, top = axes.get_ylim()
+    axes.set_ylim(bottom - fraction * (top - bottom), top)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -100,28 +117,38 @@ def plot_gain(curves, corners, limits, path):
     for index, corner in enumerate(corners):
         data = curves[corner]
         for label in RANGES:
-            axes.plot(data["frequency"] / 1e9, data[label]["gain_db"], STYLES[label], color=f"C{index}",
-                      label=f"{corner}, {label} range")
+            axes.plot(data["frequency"] / 1e9, data[label]["gain_db"], STYLES[label], color=f"C{index}")
     mark_band(axes, limits["gain"][0], f"high range limit, {limits['gain'][0]:g} dB")
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Gain (dB)")
     axes.set_title("Gain into the mixer load, extracted core")
-    axes.legend(fontsize=7, loc="lower center", ncol=2)
+
+    # Leave room below the lowest range for the legend
+    leave_room_below(axes, 0.25)
+    key_legend(axes, corners, {f"{label} range": STYLES[label] for label in RANGES}, loc="lower center", ncol=3)
     save(figure, path)
 
 
-def plot_step(curves, corners, limits, path):
+def plot_step(curves, corners_of_step, limits, path):
     figure, axes = new_axes()
-    for index, corner in enumerate(corners):
-        data = curves[corner]
-        axes.plot(data["frequency"] / 1e9, data["high"]["gain_db"] - data["low"]["gain_db"], color=f"C{index}",
-                  label=corner)
+    colors = {}
+    for (upper, lower), style, corners in zip(STEPS, STEP_STYLES, corners_of_step):
+        for corner in corners:
+            color = colors.setdefault(corner, f"C{len(colors)}")
+            data = curves[corner]
+            axes.plot(data["frequency"] / 1e9, data[upper]["gain_db"] - data[lower]["gain_db"], style, color=color)
+
+    # The second step is held to the first step's limits, so one band serves both.
     low, high = limits["gain_step"]
     mark_band(axes, [low, high], f"limits, {low:g} and {high:g} dB")
     axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Gain step, high less low range (dB)")
-    axes.set_title("Gain step between the ranges, extracted core")
-    axes.legend(fontsize=7)
+    axes.set_ylabel("Gain step (dB)")
+    axes.set_title("Gain steps between the ranges, extracted core")
+
+    # Leave room below the lower limit for the legend
+    leave_room_below(axes, 0.25)
+    steps = {f"{upper} less {lower}": style for (upper, lower), style in zip(STEPS, STEP_STYLES)}
+    key_legend(axes, list(colors), steps, loc="lower center", ncol=3)
     save(figure, path)
 
 
@@ -143,8 +170,7 @@ def plot_s11(curves, corners, limits, path):
     for index, corner in enumerate(corners):
         data = curves[corner]
         for label in RANGES:
-            axes.plot(data["frequency"] / 1e9, data[label]["s11_db"], STYLES[label], color=f"C{index}",
-                      label=f"{corner}, {label} range")
+            axes.plot(data["frequency"] / 1e9, data[label]["s11_db"], STYLES[label], color=f"C{index}")
     mark_band(axes, limits["s11"][1], f"limit, {limits['s11'][1]:g} dB")
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
@@ -153,20 +179,30 @@ def plot_s11(curves, corners, limits, path):
     # Leave headroom above the curves for the legend
     bottom, top = axes.get_ylim()
     axes.set_ylim(bottom, top + 0.4 * (top - bottom))
-    axes.legend(fontsize=7, loc="upper right", ncol=2)
+    key_legend(axes, corners, {f"{label} range": STYLES[label] for label in RANGES}, loc="upper right", ncol=2)
     save(figure, path)
 
 
-def plot_compression(corner, pin, gain, reference, point, limits, path):
+def plot_compression(corner, runs, limits, path):
     figure, axes = new_axes()
-    axes.plot(pin, gain, "o-", markersize=3, color="C0", label="gain, low range")
-    axes.axhline(reference - 1, color="0.5", linestyle="--", linewidth=1, label="ac gain less 1 dB")
-    axes.axvline(point, color="C0", linewidth=1, label=f"P1dB, {point:.1f} dBm")
-    axes.axvline(limits["p1db"][0], label=f"limit, {limits['p1db'][0]:g} dBm", **LIMIT_STYLE)
+    gains, points = [], []
+    for index, (label, (pin, gain, reference, point)) in enumerate(runs.items()):
+        color = f"C{index}"
+        gains += axes.plot(pin, gain, "o-", markersize=3, color=color, label=f"{label} range")
+        axes.axhline(reference - 1, color=color, linestyle="--", linewidth=1)
+        points.append(axes.axvline(point, color=color, linewidth=1, label=f"P1dB, {label}, {point:.1f} dBm"))
+    references = Line2D([], [], color="0.3", linestyle="--", linewidth=1, label="ac gain less 1 dB")
+
+    # The lowest range is held to the low range's limit, so one line serves both.
+    limit = axes.axvline(limits["p1db"][0], label=f"limit, {limits['p1db'][0]:g} dBm", **LIMIT_STYLE)
     axes.set_xlabel("Available input power (dBm)")
     axes.set_ylabel("Gain at 5.7 GHz (dB)")
-    axes.set_title(f"Compression, low range, {corner}, extracted core")
-    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"Compression, {' and '.join(runs)} ranges, {corner}, extracted core")
+
+    # Leave headroom above the curves for the legend
+    bottom, top = axes.get_ylim()
+    axes.set_ylim(bottom, top + 0.35 * (top - bottom))
+    axes.legend(handles=gains + [references] + points + [limit], fontsize=7, loc="upper center", ncol=3)
     save(figure, path)
 
 
@@ -195,6 +231,7 @@ def corner_lists(text):
 
 
 FIGURES = ("gain", "step", "nf", "s11", "p1db", "stability")
+COMPRESSED = ("low", "lowest")
 
 
 def main(argv=None):
@@ -204,24 +241,30 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=Path("signoff/haclna.limits.toml"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--typical", default="tt_27C_1v2", help="corner drawn beside each worst one")
-    parser.add_argument("worst", nargs="+", help="worst corners of each figure, as FIGURE=CORNER[,CORNER] for " + ", ".join(FIGURES))
+    parser.add_argument("worst", nargs="+", help="worst corners of each figure, as FIGURE=CORNER[,CORNER] for "
+                        + ", ".join(FIGURES) + ", and step2 for the second step, which defaults to the step's corners")
     arguments = parser.parse_args(argv)
     worst = corner_lists(arguments.worst)
     missing = [name for name in FIGURES if name not in worst]
     if missing:
         raise SystemExit(f"plots: no worst corner given for {', '.join(missing)}")
-    drawn = {name: [arguments.typical] + [c for c in worst[name] if c != arguments.typical] for name in FIGURES}
+    unknown = [name for name in worst if name not in FIGURES + ("step2",)]
+    if unknown:
+        raise SystemExit(f"plots: no figure named {', '.join(unknown)}")
+    worst.setdefault("step2", worst["step"])
+    drawn = {name: [arguments.typical] + [c for c in corners if c != arguments.typical]
+             for name, corners in worst.items()}
 
     # Read every run before drawing anything
     try:
         limits = read_limits(arguments.limits)
         curves = {}
-        for corner in sorted({c for name in ("gain", "step", "nf", "s11") for c in drawn[name]}):
+        for corner in sorted({c for name in ("gain", "step", "step2", "nf", "s11") for c in drawn[name]}):
             print(f"plots: reading the curves at {corner}", flush=True)
             curves[corner] = read_curves(arguments.curves, corner)
         p1db_corner, stability_corner = worst["p1db"][0], worst["stability"][0]
         print(f"plots: reading the p1db run at {p1db_corner} and the stability run at {stability_corner}", flush=True)
-        pin, gain, reference, point = read_compression(arguments.transients, p1db_corner)
+        compressed = {label: read_compression(arguments.transients, p1db_corner, label) for label in COMPRESSED}
         stability = read_stability(arguments.transients, stability_corner)
     except (SimulatorOutputError, ValueError) as error:
         raise SystemExit(f"plots: {error}") from None
@@ -229,10 +272,10 @@ def main(argv=None):
     # Draw
     out = arguments.out
     plot_gain(curves, drawn["gain"], limits, out / "gain.png")
-    plot_step(curves, drawn["step"], limits, out / "gain_step.png")
+    plot_step(curves, (drawn["step"], drawn["step2"]), limits, out / "gain_step.png")
     plot_noise_figure(curves, drawn["nf"], limits, out / "noise_figure.png")
     plot_s11(curves, drawn["s11"], limits, out / "s11.png")
-    plot_compression(p1db_corner, pin, gain, reference, point, limits, out / "p1db.png")
+    plot_compression(p1db_corner, compressed, limits, out / "p1db.png")
     plot_stability(stability_corner, stability, limits, out / "stability.png")
     return 0
 
