@@ -83,6 +83,7 @@ op-sweep: build/view/haclna_core.spice
 
 # Each plot shows the typical corner and the worst corner of its figure over the
 # configuration's corners, as the last sign-off run found them (doc/datasheet.rst).
+# The second step (step2=) is drawn at the first step's corners unless it is listed.
 WORST = gain=ss_m40C_0v9_pbcs step=ss_m40C_0v9,ff_m40C_1v32 nf=ss_125C_0v9 s11=ff_m40C_1v32 p1db=ff_125C_0v9 stability=ff_m40C_1v32
 SPEC_CORNERS = tt_27C_1v2 ss_125C_0v9 ss_m40C_0v9 ff_m40C_1v32
 empty :=
@@ -90,7 +91,7 @@ space := $(empty) $(empty)
 comma := ,
 commas = $(subst $(space),$(comma),$(strip $(1)))
 worst_of = $(subst $(comma),$(space),$(patsubst $(1)=%,%,$(filter $(1)=%,$(WORST))))
-CURVE_CORNERS = $(sort tt_27C_1v2 $(foreach figure,gain step nf s11,$(call worst_of,$(figure))))
+CURVE_CORNERS = $(sort tt_27C_1v2 $(foreach figure,gain step step2 nf s11,$(call worst_of,$(figure))))
 
 plots: build/view/haclna_core.spice
 	signoff sim signoff/haclna.toml curves --corner $(call commas,$(CURVE_CORNERS)) --samples 0 -j 3 --out build/signoff/plots.curves
