@@ -29,7 +29,9 @@ Vgrid4 grid4 0 pulse(0 1 3.407u {corner} {corner} {corner} {4*corner} 129)
 
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Hold reltol at 1e-3, because at 1e-4 the RF model's charge nodes stall the cold start-up in sub-ps steps.
-.options klu reltol=1e-3
+* Hold chgtol at 1e-13, because at the default the off steering cells' charges took three times the
+* time points.
+.options klu reltol=1e-3 chgtol=1e-13
 
 .control
 set num_threads=1

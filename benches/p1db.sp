@@ -24,7 +24,9 @@ Rlowest lowest lowest_range 1k
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Keep trtol at its default: at 20, 40 or 200 the compressed steps of the cold corners stopped
 * with too small a time step.
-.options klu
+* Hold chgtol at 1e-13: at the default 1e-14 the off steering cells' charges took 4,500 time
+* points a period, against about 60 here.
+.options klu chgtol=1e-13
 
 .control
 set num_threads=1
