@@ -8,5 +8,5 @@ Xls s1 vss coil l=0.8n q=10 $ gm1 Ls / Cgs near 50 Ohm with each drawn cell's ow
 Xld d1 vdd1 coil l=5n q=10 $ resonates the d1 node, 1.8 kOhm against the 50 Ohm coupling branch
 Xldown s2 vss coil l=2.9n q=10 $ resonates Cgs of M2, ten times 1/gm2 at the band edges
 Xl2 d2 vdd1 coil l=1.62n q=10 $ d2 tank centred between the cap corners, Rp about 580 Ohm
-Xlout d3 vdd2 coil l=1.55n q=10 $ centres d3 with Ma and the mixer through Cout, both steps near 6.1 dB at tt
+Xlout d3 vdd2 coil l=1.45n q=10 $ centres d3 with Ma and the mixer through Cout, first step 5.4 to 6.8 dB over the corners
 .ends haclna

@@ -36,7 +36,7 @@ XMb1_6 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_7 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_8 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb1_9 vdd2 mb1_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
-XMb2_1 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1 $ 22 cells, Ma keeps under a quarter of M3's current in the lowest range
+XMb2_1 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1 $ 20 cells, Ma keeps under a quarter of M3's current in the lowest range, second step 5.6 to 6.5 dB
 XMb2_2 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_3 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_4 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
@@ -56,14 +56,12 @@ XMb2_17 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_18 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_19 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 XMb2_20 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
-XMb2_21 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
-XMb2_22 vdd2 mb2_gate x vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 
 * Mb gate bypass
 * A gate held only by its driver follows its source, so each Mb gate keeps at least 4 pF at bcs for every 240 um.
-XCmb1 mb1_gate vss cap_cmim w=61u l=61u $ 5.6 pF for Mb1's 300 um
-XCmb2a mb2_gate vss cap_cmim w=64u l=64u $ two of 6.1 pF for Mb2's 660 um
-XCmb2b mb2_gate vss cap_cmim w=64u l=64u
+XCmb1 mb1_gate vss cap_cmim w=61u l=61u $ 5.6 pF for Mb1's 270 um; on vdd2 it raised the first step to 7.04 dB at ff_m40C_1v32
+XCmb2a mb2_gate vdd2 cap_cmim w=64u l=64u $ two of 6.1 pF for Mb2's 600 um, on vdd2 so that the gates follow Ma's when a large signal pulls vdd2 down
+XCmb2b mb2_gate vdd2 cap_cmim w=64u l=64u
 
 * output load and DC block
 XRl d3 vdd2 vss rppd w=2.5u l=6u b=0 $ about 650 Ohm, loaded Q of d3 about 3 with the cells' drain capacitance on d3

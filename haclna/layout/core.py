@@ -182,6 +182,13 @@ class Core:
         # Tie vdd2 to the top plates under the column's south end
         tie = self.gain["vdd2 tie"]
         beside = [m for m in caps2 if m.mim[1] + 1.0 < tie[1] and tie[3] < m.mim[3] - 1.0]
+        below = [m for m in caps2 if m.mim[3] - 1.0 <= tie[3]]
+        if not beside and below:
+            # The column ends between two rows of MIMs: run the vdd2 track on south into the row below
+            top = max(m.mim[3] for m in below) - 1.5
+            c.box("Metal4", tie[0], top - (tie[3] - tie[1]), tie[2], tie[3])
+            tie = (tie[0], top - (tie[3] - tie[1]), tie[2], top)
+            beside = [m for m in caps2 if m.mim[1] + 1.0 < tie[1] and tie[3] < m.mim[3] - 1.0]
         if not beside:
             raise ValueError("no vdd2 decoupling MIM lies beside the column's vdd2 tie")
         cap = max(beside, key=lambda m: m.metal5[2])

@@ -152,7 +152,7 @@ def draw(canvas, design):
 
 
 def bypass(canvas, design, block, names, gate, north=None):
-    """Mb gate bypasses in the lane beside the steering column, tied to their gate track and vss.
+    """Mb gate bypasses in the lane beside the steering column, tied to their gate track and vdd2.
 
     The MIMs hang from north, or stand on the lane's south end (above Cout), so
     that no bypass moves when a circuit fault removes another.
@@ -173,12 +173,12 @@ def bypass(canvas, design, block, names, gate, north=None):
             raise ValueError(f"{name} does not fit in the lane beside the steering column")
         mims.append(mim)
 
-        # Tie the top plate to the gate track and the bottom plate to vss
+        # Tie the top plate to the gate track and the bottom plate to the schematic's other net, vdd2
         track = block[gate]
         band = (mim.mim[3] - 8.0, mim.mim[3] - 5.0)
         c.stack("Metal4", "TopMetal1", track[0], band[0], track[2], band[1])
         mim.top_tab("west", band[0], band[1], mim.metal5[0] - track[0])
-        track = block["vss"]
+        track = block[device.nets[1]]
         band = (mim.mim[1] + 5.0, mim.mim[1] + 8.0)
         mim.bottom_tab("west", band[0], band[1], mim.metal5[0] - track[0])
         c.cuts("Metal4", track[0], band[0], track[2], band[1])
