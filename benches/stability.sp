@@ -15,6 +15,9 @@ Rrange range low_range 1k
 Vlowest lowest 0 dc 0
 Rlowest lowest lowest_range 1k
 
+* Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
+.options klu
+
 .control
 set num_threads=1
 set wr_vecnames

@@ -220,18 +220,22 @@ Strap count against capacitance
    about 8.7 fF per cell of 6 x 5 um. Two columns are used.
 
 Third range in one steering column
-   The 40 steering cells (8 Ma, 10 Mb1 and 22 Mb2) and two dummies make a
-   column of 292 um, which no longer fitted between the vdd2 decoupling and
+   The steering cells (8 Ma, 9 Mb1 and 20 Mb2) and two dummies make a
+   column of 271 um, which no longer fitted between the vdd2 decoupling and
    the north edge. The column now stands east of the decoupling over the
    core's height, and the M3 cells face its middle. Each group is spread
    evenly over one half of the column and mirrored into the other, so every
-   group's centroid is at the centre. The decoder, Cmb1, Cmb2a, Cmb2b and
-   Cout sit in a lane east of the column's tracks. Cmb1 hangs from the
-   decoder and Cmb2a and Cmb2b stand on Cout, so a fault that drops one
-   bypass moves no other device or port. The core grew to 440 by 346 um.
-   The extraction puts 627 fF of wiring capacitance on x and 171 fF on d3,
-   most of it in the cells' own strips (about 9 fF a cell between source
-   and drain).
+   group's centroid is at the centre, and Mb1's odd cell sits in the
+   middle. The decoder, Cmb1, Cmb2a, Cmb2b and Cout sit in a lane east of
+   the column's tracks. Cmb1 hangs from the decoder and Cmb2a and Cmb2b
+   stand on Cout, so a fault that drops one bypass moves no other device
+   or port. Each bypass ties its bottom plate to the track of the net that
+   the schematic gives it (vss for Cmb1, vdd2 for Cmb2a and Cmb2b). With
+   20 Mb2 cells the column's south end came to lie between two rows of the
+   vdd2 decoupling, so the vdd2 track now runs on south into the row
+   below. The core is 440 by 346 um. The extraction puts 587 fF of wiring
+   capacitance on x and 166 fF on d3, most of it in the cells' own strips
+   (about 9 fF a cell between source and drain).
 
 RF model
 --------
@@ -1025,11 +1029,13 @@ Layout build started KLayout for every PCell
 Third gain range
 ----------------
 
-The lowest range was drawn and run on the extracted core, but it is not yet
-in the cells of spice/, because its compression transients do not finish
-(the last entry). It stands on ``signoff/pending``. Each figure below comes
-from the ac, noise, stability or p1db bench on the extracted core of that
-design, as ``signoff sim`` runs outside CI.
+The lowest range (pin ``lowest_range``, Mb2 and the decoder of
+``lna_range``) is in the cells and drawn. The first three entries come
+from the finger-by-finger core of an earlier design that was not kept, as
+``signoff sim`` ran it outside CI. The others come from the merged view:
+from ``signoff run signoff/haclna.toml`` at every corner, or from single
+decks of its run folders run again by hand with one change, as each entry
+says, on 2026-12-24 and 2026-12-25.
 
 Steps short with equal steering cells
    With Ma, Mb1 and Mb2 at 8, 8 and 16 equal cells, the steps were 5.22 to
@@ -1052,22 +1058,157 @@ High-range gain lost at node x
    19.9 dB at ss_m40C_0v9, with a noise figure of 4.30 dB at ss_125C_0v9
    (3.97 dB with two ranges). The core grew to 437 by 402 um.
 
-Bypass fault near the step's limit
-   Without Cmb1 the first step fell only to 4.44 to 4.54 dB at ss_125C_0v9
-   and 4.89 to 5.13 dB at tt_27C_1v2, so no_mb_gate_bypass failed gain_step
-   at one corner, by 0.06 dB. Without Cmb2a and Cmb2b the second step fell
-   to 4.40 to 4.61 dB, which fails gain_step2.
-
 Compression transients stopped on a time step
    The p1db bench stopped with "Timestep too small" at node vdd at
    ss_m40C_0v9 (10.8 ns into the sweep, near -10.5 dBm), and the lowest
    range's bench at tt_27C_1v2 and ss_m40C_0v9 (near -11 dBm), at trtol 20
-   or 40, with or without chgtol 1e-11. The lowest range's P1dB read
-   -15.8 dBm at tt_27C_1v2 and -12.4 dBm at ss_m40C_0v9 from a sweep that
-   ended at -13.5 dBm. The same design took about 100 time points a period
-   at small signal at the default chgtol, against 20 with two ranges, so a
-   p1db run cost 426 s instead of 99 s; chgtol 1e-11 brought it back to
-   about 25 points a period. The cause of the stop is not found yet.
+   or 40, with or without chgtol 1e-11. The same design took about 100
+   time points a period at small signal at the default chgtol, against 20
+   with two ranges. The cause of the stop was not found. On the merged
+   view, with the charge tolerance of the entry below, both ranges'
+   sweeps ran through at all nine corners in every run since.
+
+First step over its limit with ten Mb1 cells
+   On the merged view, with 10 Mb1 cells and Lout at 1.6 nH, the first
+   step reached 7.31 to 7.43 dB at ff_m40C_1v32 (ac bench at the nine
+   corners), over the specification's 7.5 dB with mismatch, and the noise
+   figure rose to 4.46 dB at ss_125C_0v9. The step spreads by about 2 dB
+   over the corners because the high range loses the part omega Cx / gm_a
+   of its current at node x, which is largest at the slow corners. Rl at
+   500 Ohm did not narrow that spread. Mb1 has 9 cells now, and the
+   interleave puts the odd group's spare cell in the middle of the column.
+   Lout then set the high range's gain against the step: at 1.6 nH the
+   least gain was 20.43 dB (ss_m40C_0v9_pbcs) and 21.08 dB at
+   ss_m40C_0v9, with a step of 5.36 to 6.95 dB; at 1.5 nH the gain was
+   19.28 and 20.14 dB. Lout went to 1.55 nH, until the entries below.
+
+Off steering cells slowed the compression transients
+   A 4.2 ns transient of the p1db deck at tt_27C_1v2 took 109,000 time
+   points (about 4,500 a period, 290 s) at the default chgtol of 1e-14,
+   1,421 points at 1e-13 and 1,012 at 1e-12 or 1e-11. The off steering
+   cells' charges in the kit's RF model set the step. At chgtol 1e-13 the
+   p1db deck read -14.525 dBm in the low range and -13.463 dBm in the
+   lowest, in 51 s, against -14.512 and -13.464 dBm at 1e-12. The function
+   deck read its bursts at 27.068, 20.719, 14.414 and 27.071 dB in 37 s at
+   1e-13, against 27.123, 20.784, 14.419 and 27.118 dB in 117 s at the
+   default, so the steps moved by 0.009 and 0.060 dB. Both decks hold
+   chgtol at 1e-13.
+
+Lowest range compressed early at the hot slow corners
+   The first full run of the three ranges read the lowest range's P1dB at
+   -17.00 dBm at ss_125C_0v9_rbcs and -15.20 dBm at ss_125C_0v9, under the
+   -15 dBm aimed for, where the low range read -15.07 and -13.25 dBm. The
+   node voltages of the p1db deck at ss_125C_0v9_rbcs, fitted to the tone
+   over the last 2 periods of each step, showed the lowest range 0.6 dB
+   down at -22 dBm, with M3's gate swing unchanged. A large tone raises
+   stage two's DC current, and vdd2 fell from 860 to 777 mV over the sweep.
+   Ma's gate is vdd2, but the Mb gates were bypassed to vss by 17.8 pF
+   behind the driver's on-resistance, so they lagged vdd2 by up to 41 mV
+   and Ma's share of the current fell. The same deck, run with one change
+   to the merged view each time, read:
+
+   - vdd2 held by an ideal source: 7.17 dB small-signal gain in the lowest
+     range against 6.45 dB, and no early loss;
+   - the Mb drains on vdd: P1dB near -12 dBm, but the low and lowest
+     ranges' gains rose by 0.27 and 0.67 dB, which moves the steps;
+   - Ma's gate fed from vdd2 through 1 kOhm and 3 pF: both ranges 1 dB
+     lower, and the early loss stayed;
+   - Lout returned to vdd: 0.5 dB of early loss stayed;
+   - Cmb1, Cmb2a and Cmb2b returned to vdd2: the small-signal gain within
+     0.05 dB of before, and P1dB near -12.3 dBm.
+
+   With the three bypasses on vdd2, a full run read the lowest range's
+   P1dB at -12.25 dBm at worst (ss_125C_0v9_rbcs) and the low range's at
+   -15.41 dBm (ff_125C_0v9). The first step, though, rose to 7.04 dB at
+   ff_m40C_1v32 (5.44 dB at ss_125C_0v9), out of the design's window of 5.0
+   to 7.0 dB, and to 7.22 dB over 30 seeds.
+
+Steps re-centred with Cmb1 on vss
+   The ac deck of that run, at five corners with one change each time,
+   read the first step and the second step as below. Cmb1 on vss with
+   Cmb2a and Cmb2b on vdd2 took the first step down at the fast cold corner
+   and the second step up. Two Mb2 cells fewer took the second step down
+   by about 0.4 dB, and Lout at 1.45 nH took the first step down against
+   the high range's gain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bypasses, Mb2, Lout
+        - First step (dB)
+        - Second step (dB)
+        - Gain at ss_m40C_0v9 (dB)
+      * - all on vss, 22, 1.55 nH
+        - 5.42 to 6.90
+        - 5.84 to 6.72
+        - 20.77
+      * - all on vdd2, 22, 1.55 nH
+        - 5.44 to 7.04
+        - 5.81 to 6.66
+        - 20.75
+      * - Cmb1 on vss, 22, 1.55 nH
+        - 5.36 to 6.85
+        - 5.90 to 6.85
+        - 20.75
+      * - Cmb1 on vss, 20, 1.5 nH
+        - 5.42 to 6.83
+        - 5.57 to 6.45
+        - 20.31
+      * - Cmb1 on vss, 20, 1.45 nH
+        - 5.38 to 6.75
+        - 5.58 to 6.45
+        - 19.59
+
+   Over 30 seeds the last two read 6.50 to 7.01 dB and 6.41 to 6.92 dB at
+   ff_m40C_1v32, and 5.14 to 5.65 dB and 5.10 to 5.61 dB at ss_m40C_0v9.
+   The last is in the cells: Cmb1 on vss, Cmb2a and Cmb2b on vdd2, Mb2 at
+   20 cells and Lout at 1.45 nH. The p1db deck with Cmb1 on vss, 22 Mb2
+   cells and Lout at 1.5 nH read the lowest range at -13.11, -11.38 and -11.84 dBm at ss_125C_0v9_rbcs,
+   ss_125C_0v9 and ff_125C_0v9, and the low range at -14.74, -12.90 and
+   -15.57 dBm. The high range keeps 19.59 dB at ss_m40C_0v9, 1.66 dB under
+   the 21.25 dB of the two-range core.
+
+   The full run of these cells on 2026-12-25 read the first step at 5.39
+   to 6.77 dB and the second at 5.60 to 6.47 dB over the nine corners, and
+   5.18 to 7.03 dB and 5.44 to 6.60 dB over 30 seeds at each. The lowest
+   range's P1dB is -13.07 dBm at worst (ss_125C_0v9_rbcs) and -8.65 dBm at
+   tt_27C_1v2, and the low range's -15.02 dBm (ff_125C_0v9) and
+   -12.96 dBm. The high range's gain is 24.95 dB at tt_27C_1v2, 19.57 dB at
+   ss_m40C_0v9 and 18.71 dB at ss_m40C_0v9_pbcs, its noise figure 2.96 dB
+   at tt_27C_1v2 and 4.38 dB at ss_125C_0v9, and S11 is -14.04 dB at worst
+   in any range. Over 30 seeds the first step passes the window's 7.0 dB
+   by 0.03 dB at ff_m40C_1v32 (sample 9). That follows the attempts of
+   this entry and the one before it (ten Mb1 cells, Rl at 500 Ohm, Lout at
+   1.55 nH, the bypasses on vdd2), so the figure stands on
+   ``signoff/pending``.
+
+Bypass faults inside the specification's steps
+   In the first full run, without Cmb1 the first step fell to 4.70 dB at
+   worst (ss_125C_0v9), and without Cmb2a and Cmb2b the second step to
+   4.77 dB (ss_125C_0v9_rbcs), both inside the specification's 4.5 dB, so
+   neither fault failed gain_step or gain_step2. The rows gain_step_window
+   and gain_step2_window hold both steps at every corner in the design's
+   window of 5.0 to 7.0 dB, which keeps room for mismatch, and the two
+   faults are planted against them. In the full run of the
+   cells on 2026-12-25, no_mb_gate_bypass took the first step to 4.74 dB
+   (ss_m40C_0v9, 8 of 18 values out of the window) and no_mb2_gate_bypass
+   the second to 4.52 dB (ss_125C_0v9_rbcs, all 18 out), so both are
+   caught. no_mb_gate_bypass_mismatch plants the same patch against the
+   first step over 30 seeds at every corner, and there the step fell only
+   to 4.52 dB (ss_m40C_0v9 sample 21), so that entry is no longer caught.
+   It stays in the configuration and stands on ``signoff/pending`` as a
+   listed miss.
+
+Low-range intercept lower with three ranges
+   The model bench's two-tone on the transistors reads the low range's IIP3
+   at -13.15 dBm at tt_27C_1v2 and -15.87 dBm at worst (ss_m40C_1v32) in
+   the full run of 2026-12-25, against -10.48 and -12.53 dBm with two
+   ranges. The high and lowest ranges read -14.42 and -11.10 dBm at
+   tt_27C_1v2. The cells that changed between the two figures are the
+   twenty off Mb2 cells on node x, its wiring, Lout and the bypasses, and
+   which of them costs the intercept was not run apart. The stretch row
+   iip3 was already unmet with two ranges and stands on
+   ``signoff/pending`` (Low range IIP3).
 
 CI budget
 ---------
@@ -1105,3 +1246,26 @@ Function bench bursts
 Power bench step
    A 10 ns step limit instead of 5 ns gives the same 11.067 and 11.184 mW in
    10 s instead of 15 s.
+
+ac and stability decks on the default solver
+   With three ranges the full run of 2026-12-25 took 2,499 s in the bench
+   folders (41.7 CPU-minutes), and its fault no_mb_gate_bypass_mismatch ran
+   270 ac decks one after another in 516 s. The ac and stability decks were
+   the only row decks left on ngspice's default solver. One ac deck of that
+   run (tt_27C_1v2, seed 3) took 0.96 s of CPU alone, 0.41 s of it the
+   operating point, and 0.52 s with KLU. In the ac decks of the run before
+   (all bypasses on vdd2, 22 Mb2 cells), the first and second steps, the
+   gain and S11 read the same to the last printed digit with KLU at
+   ff_m40C_1v32, ss_125C_0v9, ss_m40C_0v9, tt_27C_1v2 and ss_m40C_0v9_pbcs.
+   Both decks now solve with KLU.
+
+Compression steps at T/30 and chgtol 1e-12
+   The p1db deck spends about 80 s a corner on two sweeps. At a step limit
+   of T/30 instead of T/40 it took 87, 97 and 84 s at tt_27C_1v2,
+   ss_m40C_0v9 and ff_m40C_1v32_rwcs against 110, 134 and 114 s in the full
+   run, with the same P1dB in both ranges, but the lowest range's settling
+   level read 0.249 dB over the ac gain at tt_27C_1v2, past the deck's
+   0.2 dB check. At chgtol 1e-12 instead of 1e-13, run side by side with the
+   1e-13 deck, the three corners took 65, 74 and 76 s against 79, 84 and
+   75 s, with P1dB within 0.01 dB and the low range's settling level at
+   tt_27C_1v2 0.137 dB over the ac gain against 0.100 dB. Neither was kept.

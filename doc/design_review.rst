@@ -240,9 +240,16 @@ rework, or the run that a line names.
      - haclna/layout/ draws one file a block, each handing the core its
        outline and port boxes. The split drew the same core (KLayout XOR
        empty on every layer).
-     - The third range's column of 8, 10 and 22 cells was drawn by the same
-       script, DRC clean and LVS matched, on a core of 437 by 402 um that is
-       not yet in the product (doc/design_notes.rst, Third gain range).
+     - The third range's column of 8, 9 and 20 cells is drawn by the same
+       script on the core of 440 by 346 um, DRC clean with 148 devices and
+       13 ports matched in LVS (``signoff run signoff/haclna_core.toml``,
+       2026-12-25). Each circuit fault drops a device from the cell and the
+       layout script in one patch, and in the faults check of the full run
+       of 2026-12-25 each failed a row, not LVS: no_mb_gate_bypass
+       gain_step_window (4.74 dB), no_mb2_gate_bypass gain_step2_window
+       (4.52 dB), narrow_core_resistor model_nf. no_mb_gate_bypass_mismatch
+       remade its view and passed LVS but no longer fails its row, and is a
+       listed miss (doc/design_notes.rst, Third gain range).
    * - 20
      - The model's IIP3 was P1dB + 9.6 dB by construction and never
        compared with the transistors.

@@ -1,8 +1,8 @@
 # haclna
 
-haclna is a 5.7 GHz variable-gain low-noise amplifier for the receive front end of an industrial wireless-link chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). It runs from a 1.2 V rail that may sag to 0.9 V, from -40 to 125 C, and has two gain ranges 6 dB apart, selected by the `low_range` pin.
+haclna is a 5.7 GHz variable-gain low-noise amplifier for the receive front end of an industrial wireless-link chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). It runs from a 1.2 V rail that may sag to 0.9 V, from -40 to 125 C, and has three gain ranges about 6 dB apart, selected by the `low_range` and `lowest_range` pins.
 
-The input stage is a decoupled cascode (the capacitively coupled resonator). The inductively degenerated input device M1 carries its DC in its own drain tank, and the coupling capacitor Ccoup passes its signal current into the source of the common-gate device M2, whose DC runs in a separate path through L2 and Ldown. Each device therefore sees nearly the whole rail. A current-steering gain stage follows: M3 drives the equal-width pair Ma and Mb, and asserting `low_range` turns Mb on so that half of the signal current goes to the rail. A constant-gm bias with start-up feeds both stages. The six coils are lumped models with a Q of 10 and lie outside the core.
+The input stage is a decoupled cascode (the capacitively coupled resonator). The inductively degenerated input device M1 carries its DC in its own drain tank, and the coupling capacitor Ccoup passes its signal current into the source of the common-gate device M2, whose DC runs in a separate path through L2 and Ldown. Each device therefore sees nearly the whole rail. A current-steering gain stage follows: M3 drives three groups of equal RF cells on one node x, Ma (8 cells) into the output tank and Mb1 (9 cells) and Mb2 (20 cells) into the rail. Asserting `low_range` turns Mb1 on, so that Ma keeps about 0.38 of M3's signal current, and asserting `lowest_range` turns Mb1 and Mb2 on, so that Ma keeps about 0.19. A constant-gm bias with start-up feeds both stages. The six coils are lumped models with a Q of 10 and lie outside the core.
 
 ```
  rfin ─ Lg ─[g1]─ Cin ─ M1 ─[s1]─ Ls ─ vss          vdd ─ Rf1 ─ vdd1     vdd ─ Rf2 ─ vdd2
@@ -11,9 +11,10 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
                                   M2 drain ─[d2]─ L2 ─ vdd1
                                   └ Cc2 ─ M3 gate (Ct, Rb3 from vb3)
                                           M3 drain x ─ Ma ─[d3]─ Lout, Rl ─ vdd2
-                                                     └ Mb ─ vdd2 (gate mb_gate, 4.5 pF)
+                                                     ├ Mb1 ─ vdd2 (gate mb1_gate, Cmb1 to vss)
+                                                     └ Mb2 ─ vdd2 (gate mb2_gate, Cmb2a, Cmb2b to vdd2)
                                                  d3 ─ Cout ─ rfout ─ mixer (200 fF || 1 kOhm)
- low_range ─ lna_range ─ mb_gate            lna_bias ─ vb1, vb2, vb3
+ low_range, lowest_range ─ lna_range ─ mb1_gate, mb2_gate      lna_bias ─ vb1, vb2, vb3
 ```
 
 ## Ports
@@ -22,47 +23,61 @@ The input stage is a decoupled cascode (the capacitively coupled resonator). The
 |---|---|---|
 | rfin | input | RF input, 50 Ohm, AC coupled |
 | rfout | output | RF output to the mixer, AC coupled |
-| low_range | input | high selects the low gain range (6 dB less) |
+| low_range | input | high selects the low gain range (about 6 dB less) |
+| lowest_range | input | high selects the lowest gain range (about 12 dB less), whatever low_range is |
 | vdd | supply | 0.9 to 1.32 V |
 | vss | supply | ground |
 
+The range decoder (`lna_range`) drives mb1_gate with low_range OR lowest_range and mb2_gate with lowest_range. The shares come from the gain block bench on the schematic and the gains (least over the band) from the ac bench on the merged view, both at tt_27C_1v2 in the runs of 2026-12-25.
+
+| low_range | lowest_range | Range | Steering cells on | Ma's share of M3's current | Gain (dB) |
+|---|---|---|---|---|---|
+| low | low | high | Ma | 0.73 | 24.95 |
+| high | low | low | Ma, Mb1 | 0.38 | 18.63 |
+| either | high | lowest | Ma, Mb1, Mb2 | 0.19 | 12.48 |
+
 ## Results
 
-Every row is judged on the merged extracted view of the core: `make view` extracts the drawn haclna_core with Magic (capacitance only) through `signoff extract`, merges the parallel fingers of each DC device and regroups the RF fingers by drawn cell, so that each cell keeps the gate resistance of the kit's RF model (`python3 -m haclna.view`). `signoff/haclna.toml` simulates that view with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to the same view by the model bench. The figures below come from the `signoff run signoff/haclna.toml` on the merged view made on 2026-12-24 on this tree (rows in `build/signoff/haclna/spec/table.md`; the CI run of doc/ci_budget.rst gave the same table), and the analog configuration's row from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds. The [datasheet](doc/datasheet.rst) gives every row with its curves, the supply current of each range at every corner, the output interface, and P1dB and IIP3 of both ranges.
+Every row is judged on the merged extracted view of the core: `make view` extracts the drawn haclna_core with Magic (capacitance only) through `signoff extract`, merges the parallel fingers of each DC device and regroups the RF fingers by drawn cell, so that each cell keeps the gate resistance of the kit's RF model (`python3 -m haclna.view`). `signoff/haclna.toml` simulates that view with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to the same view by the model bench. The figures below come from the `signoff run signoff/haclna.toml` on the merged view made on 2026-12-25 on this tree (rows in `build/signoff/haclna/spec/table.md`), and the analog configuration's row from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds. The [datasheet](doc/datasheet.rst) gives every row with its curves, the supply current of each range at every corner, the output interface, and P1dB and IIP3 of every range.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
-| Gain, high range (dB) | at least 10 | 26.75 | 21.16 | ss_m40C_0v9_pbcs | merged view |
-| Gain, high range, analog configuration (dB) | at least 10 | 26.75 | 21.25 | ss_m40C_0v9 (its four corners) | merged view |
-| Gain step (dB) | 4.5 to 7.5 | 6.41 to 6.45 | 5.61 to 6.72 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
-| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.23 to 6.62 over 30 seeds | 6.23 to 6.62 | tt_27C_1v2 | merged view |
-| Gain step with mismatch, every corner (dB) | 4.5 to 7.5 | 6.23 to 6.62 over 30 seeds | 5.35 to 6.88 | ss_m40C_0v9 sample 5, ff_m40C_1v32 sample 14 | merged view |
-| Noise figure, high range (dB) | at most 5.0 | 2.75 | 4.09 | ss_125C_0v9 | merged view |
-| S11, both ranges (dB) | at most -8 | -14.6 to -14.5 | -14.3 | ff_m40C_1v32 | merged view |
-| Input P1dB, low range (dBm) | at least -22 | -15.5 | -16.8 | ff_125C_0v9 | merged view |
-| Supply power, both ranges (mW) | at most 14 | 11.07 to 11.18 | 11.18 | tt_27C_1v2 | merged view |
-| Supply power with mismatch (mW) | at most 14 | 10.41 to 12.06 over 30 seeds | 12.06 | tt_27C_1v2, sample 4 | merged view |
-| Rollett k, 1 to 20 GHz | above 1 | 78.9 to 224 | 64.5 | ff_m40C_1v32 | merged view |
+| Gain, high range (dB) | at least 10 | 24.95 | 18.71 | ss_m40C_0v9_pbcs | merged view |
+| Gain, high range, analog configuration (dB) | at least 10 | 24.95 | 19.57 | ss_m40C_0v9 (its four corners) | merged view |
+| Gain step, high to low range (dB) | 4.5 to 7.5 | 6.28 to 6.32 | 5.39 to 6.77 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Gain step with mismatch (dB) | 4.5 to 7.5 | 6.09 to 6.58 over 30 seeds | 6.09 to 6.58 | tt_27C_1v2 | merged view |
+| Gain step with mismatch, every corner, own row (dB) | 4.5 to 7.5 | 6.09 to 6.58 over 30 seeds | 5.18 to 7.03 | ss_m40C_0v9 sample 20, ff_m40C_1v32 sample 9 | merged view |
+| Second gain step, low to lowest range, own row (dB) | 4.5 to 7.5 | 6.01 to 6.15 | 5.60 to 6.47 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Second gain step with mismatch, every corner, own row (dB) | 4.5 to 7.5 | 5.90 to 6.29 over 30 seeds | 5.44 to 6.60 | ss_m40C_0v9 sample 20, ff_m40C_1v32 sample 13 | merged view |
+| Both steps in the design window, own rows (dB) | 5.0 to 7.0 | as above | 5.39 to 6.77 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Noise figure, high range (dB) | at most 5.0 | 2.96 | 4.38 | ss_125C_0v9 | merged view |
+| S11, every range (dB) | at most -8 | -14.5 to -14.2 | -14.0 | ss_m40C_0v9 | merged view |
+| Input P1dB, low range (dBm) | at least -22 | -12.96 | -15.02 | ff_125C_0v9 | merged view |
+| Input P1dB, lowest range, own row (dBm) | at least -22 | -8.65 | -13.07 | ss_125C_0v9_rbcs | merged view |
+| Supply power, every range (mW) | at most 14 | 11.07 to 11.29 | 11.29 | tt_27C_1v2 | merged view |
+| Supply power with mismatch (mW) | at most 14 | 9.83 to 11.94 over 30 seeds | 11.94 | tt_27C_1v2, sample 9 | merged view |
+| Rollett k, every range, 1 to 20 GHz | above 1 | 93.5 to 742 | 70.9 | ff_m40C_1v32 | merged view |
 | Supply current after start-up (mA) | at least 2 | 9.22 | 5.01 | ss_m40C_0v9 | merged view |
-| Whole-circuit gain in a transient, typical (dB) | at least 10 | 27.54 | 27.54 | tt_27C_1v2 | merged view |
-| Whole-circuit gain in a transient (dB) | at least 10 | 27.54 | 21.79 | ss_m40C_0v9 | merged view |
-| Whole-circuit gain step in a transient, own row (dB) | 4.5 to 7.5 | 6.53 | 5.73 to 6.70 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
-| Whole-circuit change of the high-range gain across two range changes, own row (dB) | at most 0.5 | 0.003 | 0.003 | tt_27C_1v2 | merged view |
-| Model against transistors, gain at 5.7 GHz (dB) | at most 1 | 0.069 to 0.077 | 0.077 | tt_27C_1v2 | model against merged view |
-| Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.086 to 0.119 | 0.175 | ss_m40C_1v32 | model against merged view |
-| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0001 to 0.0002 | 0.025 | ss_m40C_0v9 | model against merged view |
-| IIP3, low range, stretch (dBm) | at least -10 | -10.56 (unmet) | -12.70 | ss_m40C_1v32 | model |
-| Noise figure at typical, stretch (dB) | at most 3.5 | 2.75 | 2.75 | tt_27C_1v2 | merged view |
-| Model gain, high range (dB) | at least 10 | 26.70 | 21.19 | ss_m40C_0v9_pbcs | model |
-| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.09 | ss_125C_0v9 | model |
+| Whole-circuit gain in a transient, typical (dB) | at least 10 | 26.22 | 26.22 | tt_27C_1v2 | merged view |
+| Whole-circuit gain in a transient (dB) | at least 10 | 26.22 | 20.03 | ss_m40C_0v9 | merged view |
+| Whole-circuit gain step in a transient, own row (dB) | 4.5 to 7.5 | 6.31 | 5.36 to 6.73 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Whole-circuit second gain step in a transient, own row (dB) | 4.5 to 7.5 | 6.10 | 5.64 to 6.45 | ss_m40C_0v9, ff_m40C_1v32 | merged view |
+| Whole-circuit change of the high-range gain across the range changes, own row (dB) | at most 0.5 | 0.007 | 0.013 | ss_m40C_1v32 | merged view |
+| Model against transistors, gain at 5.7 GHz, each range (dB) | at most 1 | 0.033 to 0.050 | 0.068 | ff_m40C_1v32_rwcs | model against merged view |
+| Model against transistors, two-tone IIP3, each range (dB) | at most 1.0 | 0.016 to 0.028 | 0.140 | ff_m40C_1v32 | model against merged view |
+| Model against transistors, noise figure over the band, each range (dB) | at most 0.2 | 0.0002 to 0.010 | 0.137 | ss_125C_0v9 | model against merged view |
+| IIP3, low range, stretch (dBm) | at least -10 | -13.12 (unmet) | -15.98 | ss_m40C_1v32 | model |
+| Noise figure at typical, stretch (dB) | at most 3.5 | 2.96 | 2.96 | tt_27C_1v2 | merged view |
+| Model gain, high range (dB) | at least 10 | 25.03 | 18.82 | ss_m40C_0v9_pbcs | model |
+| Model noise figure, high range, slow corners at 125 C (dB) | at most 5.0 | | 4.37 | ss_125C_0v9 | model |
 
-The stretch row for IIP3 is met at four corners: the three hot corners at 0.9 V and ff_m40C_1v32. The transistors' own two-tone reads -10.48 dBm at tt_27C_1v2 and -12.53 dBm at ss_m40C_1v32 in the low range. M3 and node x make the third-order products, and three attempts to raise the intercept each cost the binding rows margin (doc/design_notes.rst, Low range IIP3).
+The stretch row for IIP3 is met at ff_125C_0v9 alone. The transistors' own two-tone reads -13.15 dBm at tt_27C_1v2 and -15.87 dBm at ss_m40C_1v32 in the low range, against -10.48 and -12.53 dBm with two ranges. M3 and node x make the third-order products, and three attempts to raise the intercept each cost the binding rows margin (doc/design_notes.rst, Low range IIP3). Two figures that the design aims for beyond the specification's limits are unmet and stand in `signoff/pending`: the first step over 30 seeds reaches 7.03 dB at ff_m40C_1v32 against a window of 5.0 to 7.0 dB (doc/design_notes.rst, Third gain range).
 
-The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Every planted fault is caught, each circuit fault on a view remade from its own patched layout: no_mb_gate_bypass fails the gain step at ss_m40C_0v9 (4.47 dB), no_mb_gate_bypass_mismatch fails the step over 30 seeds at every corner (4.34 dB), narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. Open items are listed in `signoff/pending`, which CI prints: the third gain range and the second band of the specification's later work are not built yet, and the IIP3 stretch row is unmet.
+The drawn core passes the kit's KLayout DRC deck with zero markers and matches its schematic in the sign-off's LVS. The project's own rule script (`make rules`) finds no violation of LU.b (farthest N+ part 5.8 um from a substrate tie) or of the wide-line spacing rules. Each circuit fault runs on a view remade from its own patched layout. no_mb_gate_bypass moves the first step out of the design window (4.74 dB at ss_m40C_0v9), no_mb2_gate_bypass moves the second step out of it (4.52 dB at ss_125C_0v9_rbcs), narrow_core_resistor raises the model's noise figure over its row, and open_via fails LVS. The two bypass faults leave both steps inside the specification's limits at every corner, so they are caught by the design windows. no_mb_gate_bypass_mismatch plants the first of them against the step over 30 seeds and is no longer caught there (4.52 dB at worst, ss_m40C_0v9 sample 21), so it is a listed miss. Open items are listed in `signoff/pending`, which CI prints: the second band of the specification's later work is not built yet, the IIP3 stretch row and the step's window over mismatch are unmet, and no_mb_gate_bypass_mismatch is a listed miss.
 
 ![Drawn haclna_core, 440 by 346 um](doc/layout.png)
 
-The core is 440 by 346 um. The input stage sits on the west edge with M1's source track under the s1 port, the cascode row in the north-west, and the bias generator in the south-west. The gain stage stands on the east edge: Ma, Mb1 and Mb2 are interleaved in one column with a dummy at each end, and every group's centroid is at the column's centre. The M3 cells face its middle across the node x track. The range decoder, the Mb gate bypasses and Cout sit in a lane east of the column's tracks. The 20 pF of MIM decoupling on vdd1 and vdd2 forms the rails.
+The core is 440 by 346 um. The input stage sits on the west edge with M1's source track under the s1 port, the cascode row in the north-west, and the bias generator in the south-west. The gain stage stands on the east edge: Ma, Mb1 and Mb2 (8, 9 and 20 cells) are interleaved in one column with a dummy at each end, and every group's centroid is at the column's centre. The M3 cells face its middle across the node x track. The range decoder, the Mb gate bypasses and Cout sit in a lane east of the column's tracks. The 20 pF of MIM decoupling on vdd1 and vdd2 forms the rails.
 
 ## Behavioural model
 
