@@ -81,8 +81,9 @@ op-sweep: build/view/haclna_core.spice
 # curves and S-parameters of the extracted core, outside CI
 .PHONY: plots touchstone
 
-# Each plot shows the typical corner and the worst corner of its figure over the
-# configuration's corners, as the last sign-off run found them (doc/datasheet.rst).
+# The gain, step, noise and S11 plots show the typical corner and the worst corner of
+# their figure over the configuration's corners, as the last sign-off run found them
+# (doc/datasheet.rst); the p1db and stability plots show their worst corner alone.
 # The second step (step2=) is drawn at the first step's corners unless it is listed.
 WORST = gain=ss_m40C_0v9_pbcs step=ss_m40C_0v9,ff_m40C_1v32 nf=ss_125C_0v9 s11=ss_m40C_0v9 p1db=ff_125C_0v9 stability=ff_m40C_1v32
 SPEC_CORNERS = tt_27C_1v2 ss_125C_0v9 ss_m40C_0v9 ff_m40C_1v32

@@ -1,7 +1,7 @@
 haclna input 1 dB compression, high range
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
-.param f0=5.7e9 small_dbm=-46 start_dbm=-32 step_db=2 settle={24/f0} dwell={10/f0}
+.param f0=5.7e9 small_dbm=-42 start_dbm=-28 step_db=2 settle={24/f0} dwell={10/f0}
 
 * supply, stepped tone, mixer load and range control
 * The tone holds small_dbm until the tanks have settled, then rises from start_dbm by step_db
@@ -22,7 +22,9 @@ Rlowest lowest lowest_range 1k
 * Solve with KLU, several times faster on the extracted core. Only .noise needs the default solver.
 * Keep trtol at its default: at 20, 40 or 200 the compressed steps of the cold corners stopped
 * with too small a time step.
-.options klu
+* Hold chgtol at 1e-13: at the default 1e-14 the off steering cells' charges crawled, and
+* ss_m40C_0v9_pbcs took over 20 minutes.
+.options klu chgtol=1e-13
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-haclna 50 Ohm S-parameters of the amplifier alone, both ranges
+haclna 50 Ohm S-parameters of the amplifier alone, every range
 .include $ROOT/spice/haclna_core.spice
 .include $ROOT/spice/haclna.spice
 
@@ -55,5 +55,24 @@ meas sp zout_low_im_ohm find zout_im at=5.7e9
 echo "s22_low_5p7_db = $&s22_low_5p7_db"
 echo "zout_low_re_ohm = $&zout_low_re_ohm"
 echo "zout_low_im_ohm = $&zout_low_im_ohm"
+
+* lowest range, with low_range released
+alter vrange dc = 0
+alter vlowest dc = $vhigh
+sp lin 191 1e9 20e9
+wrdata sparam_lowest.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_1) imag(S_2_1) real(S_2_2) imag(S_2_2)
+let s21_db = db(S_2_1)
+meas sp s21_lowest_5p7_db find s21_db at=5.7e9
+echo "s21_lowest_5p7_db = $&s21_lowest_5p7_db"
+let s22_db = db(S_2_2)
+let zout = 50*(1 + S_2_2)/(1 - S_2_2)
+let zout_re = real(zout)
+let zout_im = imag(zout)
+meas sp s22_lowest_5p7_db find s22_db at=5.7e9
+meas sp zout_lowest_re_ohm find zout_re at=5.7e9
+meas sp zout_lowest_im_ohm find zout_im at=5.7e9
+echo "s22_lowest_5p7_db = $&s22_lowest_5p7_db"
+echo "zout_lowest_re_ohm = $&zout_lowest_re_ohm"
+echo "zout_lowest_im_ohm = $&zout_lowest_im_ohm"
 .endc
 .end

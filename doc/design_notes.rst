@@ -1034,8 +1034,8 @@ The lowest range (pin ``lowest_range``, Mb2 and the decoder of
 from the finger-by-finger core of an earlier design that was not kept, as
 ``signoff sim`` ran it outside CI. The others come from the merged view:
 from ``signoff run signoff/haclna.toml`` at every corner, or from single
-decks of its run folders run again by hand with one change, as each entry
-says, on 2026-12-24 and 2026-12-25.
+decks of its run folders run again in ngspice with one change, as each
+entry says, on 2026-12-24 and 2026-12-25.
 
 Steps short with equal steering cells
    With Ma, Mb1 and Mb2 at 8, 8 and 16 equal cells, the steps were 5.22 to
@@ -1269,3 +1269,15 @@ Compression steps at T/30 and chgtol 1e-12
    1e-13 deck, the three corners took 65, 74 and 76 s against 79, 84 and
    75 s, with P1dB within 0.01 dB and the low range's settling level at
    tt_27C_1v2 0.137 dB over the ac gain against 0.100 dB. Neither was kept.
+
+High range's compression sweep ended short
+   The p1db_high deck, run by no row, stepped the high range from -32 to
+   -14 dBm. With three ranges the high range's gain fell by 1 to 2 dB, and
+   in a run of 2026-12-25 at the nine corners the sweep ended before a
+   1 dB loss at ss_m40C_0v9, ss_m40C_0v9_pbcs and ss_m40C_1v32 (0.02,
+   -0.12 and 0.16 dB at -14 dBm), and ss_m40C_0v9_pbcs took over 20
+   minutes at the default chgtol. The deck now holds -42 dBm and steps from
+   -28 dBm, and holds chgtol at 1e-13 as the p1db deck does. Its run of the
+   same day read P1dB at every corner, -12.04 to -18.91 dBm, in 40 s a
+   corner. The six corners that both runs read agree within 0.05 dB
+   (ff_m40C_1v32_rwcs) and four of them within 0.005 dB.

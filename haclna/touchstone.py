@@ -11,7 +11,7 @@ from haclna.spiceio import SimulatorOutputError, read_table
 
 PARAMETERS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 POINTS = 191
-RANGES = ("high", "low")
+RANGES = ("high", "low", "lowest")
 Z0_OHM = 50.0
 
 

@@ -20,7 +20,7 @@ DWELL_PERIODS = 10
 READ_PERIODS = 2
 STEPS = 10
 STEP_DB = 2.0
-LEVELS_DBM = {"low": (-40.0, -26.0), "high": (-46.0, -32.0), "lowest": (-36.0, -22.0)}
+LEVELS_DBM = {"low": (-40.0, -26.0), "high": (-42.0, -28.0), "lowest": (-36.0, -22.0)}
 
 # The settling level must read the ac gain within this, or the transient is not trusted.
 SETTLED_DB = 0.2

@@ -81,7 +81,7 @@ The core is 440 by 346 um. The input stage sits on the west edge with M1's sourc
 
 ## Behavioural model
 
-`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, three white noise sources (at the input, in the interstage tank and at the output) and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac and noise sweeps of the merged view and to a two-tone of each range (5.6 and 5.7 GHz at -40 dBm a tone), and writes the fitted card into its run folder. It prints the transistors' two-tone IIP3 beside the model's, and the greatest difference of the noise figures over the band. It takes 11 to 16 s of ngspice a corner on the merged view. The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range two-tone on both: on 2026-12-24 it took 3.559 CPU seconds on the merged view's transistors and 0.112 s on the model, a ratio of 31.8.
+`model/haclna.va` is a Verilog-A model with the pins of haclna, compiled by OpenVAF (`make model`). For each range it carries the input impedance, the gain with its resonances, three white noise sources (at the input, in the interstage tank and at the output) and a third-order term. The model bench (`python3 -m haclna.model.bench`, run by signoff at every corner) fits it to ac and noise sweeps of the merged view and to a two-tone of each range (5.6 and 5.7 GHz at -40 dBm a tone), and writes the fitted card into its run folder. It prints the transistors' two-tone IIP3 beside the model's, and the greatest difference of the noise figures over the band. It takes 16 to 19 s of ngspice a corner on the merged view with three ranges (full run of 2026-12-25). The speed bench (`signoff sim signoff/haclna.toml speed --corner tt_27C_1v2`, run by no row) runs the same low-range two-tone on both: two runs on 2026-12-25 took 3.82 and 3.88 CPU seconds on the merged view's transistors and 0.24 and 0.20 s on the model, a ratio of 16 to 19.
 
 ## Running it
 
@@ -91,7 +91,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes with every range and band in, which doc/ci_budget.rst breaks down by bench; its last run on a clean clone (2026-12-25) took 24.6 CPU-minutes and 6 min 18 s on 8 cores with two ranges, and `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each range at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes with every range and band in, which doc/ci_budget.rst breaks down by bench; its last run on a clean clone (2026-12-25) took 24.6 CPU-minutes and 6 min 18 s on 8 cores with two ranges, and `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each of the three ranges at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
