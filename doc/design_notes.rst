@@ -1083,7 +1083,8 @@ First step over its limit with ten Mb1 cells
    19.28 and 20.14 dB. Lout went to 1.55 nH, until the entries below.
 
 Off steering cells slowed the compression transients
-   A 4.2 ns transient of the p1db deck at tt_27C_1v2 took 109,000 time
+   On the cells of that time (9 Mb1 and 22 Mb2 cells, Lout at 1.55 nH),
+   a 4.2 ns transient of the p1db deck at tt_27C_1v2 took 109,000 time
    points (about 4,500 a period, 290 s) at the default chgtol of 1e-14,
    1,421 points at 1e-13 and 1,012 at 1e-12 or 1e-11. The off steering
    cells' charges in the kit's RF model set the step. At chgtol 1e-13 the

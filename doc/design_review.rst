@@ -211,8 +211,10 @@ rework, or the run that a line names.
        CPU-minutes and 6 min 18 s with two ranges on the merged view (case
        24), against 90.2 CPU-minutes and 14 min 33 s on the
        finger-by-finger core; an earlier run of the same circuit took 29.1
-       CPU-minutes. The third range and the second band are estimated to
-       bring it to 55 to 60 CPU-minutes (doc/ci_budget.rst).
+       CPU-minutes. With the third range, its run on a clean clone of
+       commit d0bb2a0 took 39.1 CPU-minutes and 8 min 2 s on 8 cores, and
+       the second band is estimated to bring it to 65 to 70 CPU-minutes
+       (doc/ci_budget.rst).
    * - 17
      - Band B through a shared output tank loads d3 to 20 to 99 Ohm or pulls
        band A to 4.1 GHz.

@@ -38,7 +38,7 @@ The range decoder (`lna_range`) drives mb1_gate with low_range OR lowest_range a
 
 ## Results
 
-Every row is judged on the merged extracted view of the core: `make view` extracts the drawn haclna_core with Magic (capacitance only) through `signoff extract`, merges the parallel fingers of each DC device and regroups the RF fingers by drawn cell, so that each cell keeps the gate resistance of the kit's RF model (`python3 -m haclna.view`). `signoff/haclna.toml` simulates that view with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to the same view by the model bench. The figures below come from the `signoff run signoff/haclna.toml` on the merged view made on 2026-12-25 on this tree (rows in `build/signoff/haclna/spec/table.md`), and the analog configuration's row from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds. The [datasheet](doc/datasheet.rst) gives every row with its curves, the supply current of each range at every corner, the output interface, and P1dB and IIP3 of every range.
+Every row is judged on the merged extracted view of the core: `make view` extracts the drawn haclna_core with Magic (capacitance only) through `signoff extract`, merges the parallel fingers of each DC device and regroups the RF fingers by drawn cell, so that each cell keeps the gate resistance of the kit's RF model (`python3 -m haclna.view`). `signoff/haclna.toml` simulates that view with the six coils as lumped SPICE models off the core. The model rows come from the Verilog-A model, fitted at each corner to the same view by the model bench. The figures below come from the `signoff run signoff/haclna.toml` on the merged view made on 2026-12-25 on this tree (rows in `build/signoff/haclna/spec/table.md`; the CI run of doc/ci_budget.rst gave the same table), and the analog configuration's row from `signoff run signoff/haclna_core.toml` on the same drawn core. The worst case is taken over the four locked corners and the five crossing corners of the configuration, and the rows with mismatch over 30 fixed seeds. The [datasheet](doc/datasheet.rst) gives every row with its curves, the supply current of each range at every corner, the output interface, and P1dB and IIP3 of every range.
 
 | Row | Limit | tt_27C_1v2 | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes with every range and band in, which doc/ci_budget.rst breaks down by bench; its last run on a clean clone (2026-12-25) took 24.6 CPU-minutes and 6 min 18 s on 8 cores with two ranges, and `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each of the three ranges at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes with every range and band in, which doc/ci_budget.rst breaks down by bench; its last run on a clean clone (2026-12-25) took 39.1 CPU-minutes and 8 min 2 s on 8 cores with three ranges, against a budget of 40 CPU-minutes and 10 minutes, and `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each of the three ranges at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
