@@ -26,8 +26,8 @@ let pwr = -1000*v(sup)*i(vsup)
 
 meas tran power_high avg pwr from=3.0u to=3.2u
 meas tran power_low avg pwr from=3.4u to=3.6u
-echo "power_mw = $&power_high"
 meas tran power_lowest avg pwr from=3.8u to=4.0u
+echo "power_mw = $&power_high"
 echo "power_mw = $&power_low"
 echo "power_mw = $&power_lowest"
 

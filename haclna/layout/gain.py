@@ -152,7 +152,7 @@ def draw(canvas, design):
 
 
 def bypass(canvas, design, block, names, gate, north=None):
-    """Mb gate bypasses in the lane beside the steering column, tied to their gate track and vdd2.
+    """Mb gate bypasses in the lane beside the steering column, tied to their gate track and their other net's track.
 
     The MIMs hang from north, or stand on the lane's south end (above Cout), so
     that no bypass moves when a circuit fault removes another.
