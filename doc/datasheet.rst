@@ -546,8 +546,14 @@ of it at 9 mA. The power row of the specification holds tt_27C_1v2 alone.
 
 The current follows the constant-gm bias. It falls when cold at 0.9 V and
 rises when hot, and the power follows the current and the supply. Each lower
-range draws 0.05 to 0.18 mA more than the range above it. At most
-12.69 mW is drawn at any corner (ff_m40C_1v32, lowest range, 1.32 V).
+range draws 0.05 to 0.18 mA more than the range above it. Of these nine
+corners, ff_m40C_1v32 draws the most, 12.69 mW in the lowest range. Fast
+transistors at 1.32 V and 125 C, inside the operating conditions, draw
+more. There the operating-point sweep in Crossing corners (section Operating
+point over process, supply, temperature and passives), run on 2026-12-24 on
+the extracted core before the lowest range was drawn, reads 14.19 mA,
+18.7 mW, in the high range with the resistors at bcs. The sweep runs the
+high range alone, so the lower ranges were not run there.
 
 Output interface
 ----------------
