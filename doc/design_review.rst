@@ -213,8 +213,10 @@ rework, or the run that a line names.
        finger-by-finger core; an earlier run of the same circuit took 29.1
        CPU-minutes. With the third range, its run on a clean clone of
        commit d0bb2a0 took 39.1 CPU-minutes and 8 min 2 s on 8 cores, and
-       the second band is estimated to bring it to 65 to 70 CPU-minutes
-       (doc/ci_budget.rst).
+       the same cells at commit 688cd1d took 69.7 CPU-minutes and 14 min
+       28 s on a slower machine of 8 cores, over the budget of 40. The
+       second band is estimated to bring it to 65 to 70 CPU-minutes on the
+       first machine and 120 to 125 on the second (doc/ci_budget.rst).
    * - 17
      - Band B through a shared output tank loads d3 to 20 to 99 Ohm or pulls
        band A to 4.1 GHz.

@@ -91,7 +91,7 @@ On a fresh machine, run the sign-off (the main job) with
 
     python3 -m pip install -r requirements.txt && make signoff
 
-which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes with every range and band in, which doc/ci_budget.rst breaks down by bench; its last run on a clean clone (2026-12-25) took 39.1 CPU-minutes and 8 min 2 s on 8 cores with three ranges, against a budget of 40 CPU-minutes and 10 minutes, and `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each of the three ranges at each corner into build/touchstone/.
+which builds the gm/ID tables, the drawn core (`make layout`, about 10 s), the merged view (`make view`) and the compiled model (`make model`), and runs both configurations, `signoff/haclna.toml` (every row on the merged view, and the model) and `signoff/haclna_core.toml` (DRC, LVS and the core's own gain row). The whole CI run is planned to stay under 100 CPU-minutes with every range and band in, which doc/ci_budget.rst breaks down by bench; its last run on a clean clone (2026-12-25, commit 688cd1d) took 69.7 CPU-minutes and 14 min 28 s on 8 cores with three ranges, over the budget of 40 CPU-minutes and 10 minutes that the same cells met at 39.1 CPU-minutes and 8 min 2 s on a faster machine (listed in signoff/pending), and `.ci/run` prints each bench's seconds and its own CPU time. Outside CI, `make crossings` runs the block benches on the schematic at the five crossing corners (doc/crossings.rst), `make op-sweep` takes the operating point of the extracted core at the 48 combinations of process, supply, temperature and passives (about 2.5 minutes with `OP_JOBS=2`, recorded in doc/crossings.rst), `make plots` redraws the datasheet's curves from runs on the merged view (about 2 minutes), and `make touchstone` writes the S-parameters of each of the three ranges at each corner into build/touchstone/.
 
 and the tests of the measurement code with
 
